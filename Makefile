@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Build, test and sign-off targets of nerith
+# ----------------------------------------------------------------------------
+
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+KIT_HD     = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY    = $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE  = $(KIT_HD)/spice/sky130_fd_sc_hd.spice
+CORNER    ?= tt
+STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
+
+export PDK_ROOT
+
+.PHONY: all startup netlist gmid test signoff crossings clean
+
+# ----------------------------------------------------------------------------
+# Main job: whole-circuit start-up at typical
+# ----------------------------------------------------------------------------
+
+all: startup
+
+startup: netlist
+	signoff sim signoff/nerith.toml startup --corner $(CORNER)
+	$(PYTHON) model/plot_startup.py $(STARTUP)/startup.dat build/startup_$(CORNER).png
+
+# ----------------------------------------------------------------------------
+# Logic netlist
+# ----------------------------------------------------------------------------
+
+netlist: build/digital/core_load.spice
+
+build/digital/core_load.spice: digital/core_load.sv digital/synth.tcl digital/netlist.py
+	mkdir -p build/digital
+	LIBERTY=$(LIBERTY) OUT_DIR=build/digital TMPDIR=/tmp yosys -q -l build/digital/synth.log -c digital/synth.tcl
+	$(PYTHON) digital/netlist.py build/digital/core_load.json $(KIT_SPICE) core_load $@
+
+# ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+
+gmid: build/gmid/nfet_01v8.csv
+
+build/gmid/nfet_01v8.csv: model/gmid.py
+	$(PYTHON) model/gmid.py build/gmid
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/nerith.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+loop: bandgap loop gain at the OTA output, loaded by the reset
+* ----------------------------------------------------------------------------
+* loop.sp
+* Bandgap loop gain, phase margin and crossing
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+
+* ----------------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------------
+
+xbandgap vdd vref ibias ready 0 bandgap
+xpor     vdd vref ibias ready por_n 0 por
+
+* synchroniser input of the logic
+xload_n  sync por_n 0   0   sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88  ps=1.88
+xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* Probe
+* ----------------------------------------------------------------------------
+
+* The OTA output drives nothing but the source gates, and both sides of that
+* node are high impedance, so a series break (Middlebrook, Tian, L and C)
+* would change its loading. Instead three AC currents are injected in turn,
+* at the OTA output and at both OTA inputs, with the DC point untouched. The
+* OTA current depends on those three nodes alone, so KCL at its output gives
+* its own admittance Y, and the return ratio is T = 1 / (Y * Zout) - 1, where
+* Zout is the closed-loop impedance there.
+iprobe_out 0 xbandgap.gate     dc 0 ac 1
+iprobe_a   0 xbandgap.branch_a dc 0 ac 0
+iprobe_b   0 xbandgap.branch_b dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+* Without these hints the operating point can land where the res_xhigh_po
+* divider in the reset sits at thousands of volts.
+.nodeset v(vref)=0.6 v(ibias)=0.5
+
+.control
+set num_threads=1
+
+op
+let supply_ua = -1e6 * i(vsupply)
+if supply_ua < 0.2 or supply_ua > 10
+  echo "error: supply current outside 0.2 to 10 uA, false operating point"
+  quit
+end
+
+* injection at the OTA output
+ac dec 40 10 100meg
+let out_1 = v(xbandgap.gate)
+let a_1 = v(xbandgap.branch_a)
+let b_1 = v(xbandgap.branch_b)
+
+* injection at the Q1 input
+alter iprobe_out acmag=0
+alter iprobe_a acmag=1
+ac dec 40 10 100meg
+let out_2 = v(xbandgap.gate)
+let a_2 = v(xbandgap.branch_a)
+let b_2 = v(xbandgap.branch_b)
+
+* injection at the Q2 input
+alter iprobe_a acmag=0
+alter iprobe_b acmag=1
+ac dec 40 10 100meg
+let out_3 = v(xbandgap.gate)
+let a_3 = v(xbandgap.branch_a)
+let b_3 = v(xbandgap.branch_b)
+
+* gb * b - ga * a - y * out = -i for each injection, solved for y
+let out_1 = ac1.out_1
+let a_1 = ac1.a_1
+let b_1 = ac1.b_1
+let out_2 = ac2.out_2
+let a_2 = ac2.a_2
+let b_2 = ac2.b_2
+let det = b_1 * (a_3 * out_2 - a_2 * out_3) - a_1 * (b_3 * out_2 - b_2 * out_3) + out_1 * (b_3 * a_2 - b_2 * a_3)
+let admittance = (b_3 * a_2 - b_2 * a_3) / det
+let ratio = 1 / (admittance * out_1) - 1
+let gain_db = db(ratio)
+let phase_deg = 180 / pi * cph(ratio)
+let hertz = real(frequency)
+
+* first crossing of 0 dB, interpolated in log frequency
+let points = length(gain_db)
+let crossing = -1
+let margin = -1
+if gain_db[0] > 0
+  let k = 1
+  while k < points
+    if gain_db[k] <= 0 and crossing < 0
+      let share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+      let crossing = hertz[k - 1] * exp(share * ln(hertz[k] / hertz[k - 1]))
+      let margin = 180 + phase_deg[k - 1] + share * (phase_deg[k] - phase_deg[k - 1])
+    end
+    let k = k + 1
+  end
+end
+
+if crossing > 0
+  let unity_khz = crossing / 1000
+  echo "phase_margin_deg = $&margin"
+  echo "unity_gain_khz = $&unity_khz"
+else
+  echo "error: loop gain does not cross 0 dB between 10 Hz and 100 MHz"
+end
+.endc
+
+.end

@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# measure.py
+# Waveform measurements shared by the start-up benches
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+ARMED_VDD_V = 0.6
+LOW_SHARE   = 0.1
+HIGH_SHARE  = 0.9
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of len(names) vectors on one time axis."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read waveform file {path}: {error}") from error
+    if raw.shape[1] != 2 * len(names) or raw.shape[0] < 2:
+        raise ValueError(f"{path} has shape {raw.shape}, expected {2 * len(names)} columns")
+    time = raw[:, 0]
+    if not np.all(np.isfinite(raw)):
+        raise ValueError(f"{path} holds non-finite values")
+    if not np.all(raw[:, 0::2] == time[:, None]):
+        raise ValueError(f"{path} does not share one time axis")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path} runs backwards in time")
+    return time, {name: raw[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Reset releases
+# ----------------------------------------------------------------------------
+
+def release_indices(vdd, por_n):
+    """Samples where POR_N rises through VDD/2 while VDD is above 0.6 V.
+
+    A POR_N that is already high when VDD first passes 0.6 V counts as a
+    release at that sample."""
+    released = (por_n > vdd / 2) & (vdd > ARMED_VDD_V)
+    previous = np.concatenate(([False], released[:-1]))
+    return np.flatnonzero(released & ~previous)
+
+
+def releases(time, vdd, vref, por_n):
+    """Count of releases, and time, VDD and VREF at the first one."""
+    indices = release_indices(vdd, por_n)
+    if len(indices) == 0:
+        return {"releases": 0}
+    first = indices[0]
+    return {"releases": len(indices),
+            "release_us": time[first] * 1e6,
+            "release_vdd_v": vdd[first],
+            "vref_at_release_v": vref[first]}
+
+
+# ----------------------------------------------------------------------------
+# Logic activity
+# ----------------------------------------------------------------------------
+
+def full_swing_edges(time, vdd, signal, start, stop):
+    """Edges between 10% and 90% of VDD inside [start, stop].
+
+    A signal that only reaches part way between the rails counts nothing."""
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise ValueError(f"no samples between {start} and {stop}")
+    level = np.zeros(len(time), dtype=int)
+    level[signal > HIGH_SHARE * vdd] = 1
+    level[signal < LOW_SHARE * vdd] = -1
+    states = level[window]
+    states = states[states != 0]
+    if len(states) == 0:
+        return 0
+    return int(np.count_nonzero(np.diff(states)))
