@@ -46,64 +46,66 @@ xfixed   fixed 0 limiter
 set num_threads=1
 
 * shunt current at fixed VDD
-alter vfixed dc = 1.3
-op
-let ishunt_1v3_ua = -1e6 * i(vfixed)
-alter vfixed dc = 1.5
-op
-let ishunt_1v5_ua = -1e6 * i(vfixed)
-alter vfixed dc = 1.75
-op
-let ishunt_1v75_ua = -1e6 * i(vfixed)
-echo "ishunt_1v3_ua = $&ishunt_1v3_ua"
-echo "ishunt_1v5_ua = $&ishunt_1v5_ua"
-echo "ishunt_1v75_ua = $&ishunt_1v75_ua"
+dc vfixed 1.3 1.75 0.05
+let current = -1e6 * i(vfixed)
+let ishunt_1v3 = current[0]
+let ishunt_1v5 = current[4]
+let ishunt_1v75 = current[9]
+if length(current) = 10
+  echo "ishunt_1v3_ua = $&ishunt_1v3"
+  echo "ishunt_1v5_ua = $&ishunt_1v5"
+  echo "ishunt_1v75_ua = $&ishunt_1v75"
+else
+  echo "error: the supply sweep stopped short"
+end
 
-* loop gain at feed currents from the edge of the knee to the 0 dBm surplus
-compose feeds values 1u 5u 25u 250u
-let worst = 1000
-let missing = 0
-let index = 0
-while index < length(feeds)
-  let feed = feeds[index]
-  alter ifeed dc = $&feed
+* Loop gain at feed currents from the edge of the knee to the 0 dBm surplus.
+* Shell variables carry the worst margin across the plots that each run opens.
+set worst = 1000
+set missing = 0
+foreach feed 1e-6 5e-6 25e-6 100e-6 250e-6
+  alter ifeed dc = $feed
   op
   let supply = v(vdd)
-  alter vsense dc = $&supply
+  set supply_v = $&supply
+  alter vsense dc = $supply_v
   ac dec 40 10 1g
   let loop_gain = -(v(xsense.gate) / v(sense)) * (v(vdd) / v(xloop.gate))
   let magnitude = mag(loop_gain)
   let phase = cph(loop_gain) * 180 / pi
   let points = length(magnitude)
   let crossed = 0
+  let margin = 1000
   let k = 1
   while k < points
     if magnitude[k] < 1 and magnitude[k - 1] >= 1
       let crossed = crossed + 1
-      let margin = 180 + phase[k] - 360 * floor((180 + phase[k]) / 360)
-      if margin > 180
-        let margin = margin - 360
-      end
-      if margin < worst
-        let worst = margin
-      end
+      let margin = 180 + phase[k]
+      let crossing_khz = frequency[k] / 1000
     end
     let k = k + 1
   end
-  let feed_ua = 1e6 * feed
-  let vdd_v = supply
-  echo "feed $&feed_ua uA: vdd $&vdd_v V, crossings $&crossed"
-  if crossed = 0
-    let missing = missing + 1
+  let largest = vecmax(magnitude)
+  let start_phase = abs(phase[0])
+  if largest < 1
+    echo "feed $feed A: vdd $supply_v V, loop gain below 1 at every frequency"
+  else
+    if crossed = 1 and magnitude[0] > 1 and start_phase < 30
+      echo "feed $feed A: vdd $supply_v V, crossing $&crossing_khz kHz, margin $&margin deg"
+      if margin < $worst
+        set worst = $&margin
+      end
+    else
+      echo "feed $feed A: vdd $supply_v V, $&crossed crossings, phase $&start_phase deg at 10 Hz"
+      set missing = 1
+    end
   end
-  setplot const
-  let index = index + 1
 end
 
-if missing = 0
-  echo "phase_margin_deg = $&worst"
+if $missing = 0
+  echo "phase_margin_deg = $worst"
 else
-  echo "error: no unity-gain crossing at one or more feed currents"
+  echo "error: no single unity-gain crossing at one or more feed currents"
 end
 .endc
 

@@ -42,8 +42,15 @@ iprobe_b   0 xbandgap.branch_b dc 0 ac 0
 * ----------------------------------------------------------------------------
 
 * Without these hints the operating point can land where the res_xhigh_po
-* divider in the reset sits at thousands of volts.
-.nodeset v(vref)=0.6 v(ibias)=0.5
+* divider in the reset sits at thousands of volts, or, at 1.8 V with mismatch,
+* fail to converge.
+.nodeset v(vref)=0.6 v(ibias)=0.5 v(xbandgap.gate)={vdd-0.55} v(xpor.tap)={0.595*vdd}
+.nodeset v(xbandgap.branch_a)=0.6 v(xbandgap.branch_b)=0.6 v(xbandgap.emitter_b)=0.55
+.nodeset v(xbandgap.tail)=0.1 v(xbandgap.mirror)={vdd-0.56} v(xbandgap.bias_n)=0.54
+* The divider nodes of the reset, as released (tap at 25/42 of VDD).
+.nodeset v(xpor.upper1)={vdd} v(xpor.upper2)={vdd*37/42} v(xpor.upper3)={vdd*32/42}
+.nodeset v(xpor.upper4)={vdd*27/42} v(xpor.lower1)={vdd*20/42} v(xpor.lower2)={vdd*15/42}
+.nodeset v(xpor.lower3)={vdd*10/42} v(xpor.lower4)={vdd*5/42}
 
 .control
 set num_threads=1

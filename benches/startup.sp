@@ -38,6 +38,10 @@ vsettled vdd_settled 0 dc 0
 xbandgap_op vdd_settled vref_op ibias_op ready_op 0 bandgap
 xpor_op vdd_settled vref_op ibias_op ready_op por_n_op 0 por
 
+* The reference has a zero-current solution too, so the operating point is
+* started near the working one.
+.nodeset v(vref_op)=0.6 v(xbandgap_op.branch_a)=0.6 v(xbandgap_op.branch_b)=0.6
+
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
@@ -57,7 +61,8 @@ wrdata startup.dat v(vdd) v(vref) v(por_n) v(act)
 if vdd_final > 0.5
   alter vsettled dc = $&vdd_final
   op
-  set vref_settled = $&v(vref_op)
+  let settled = v(vref_op)
+  set vref_settled = $&settled
   setplot $tran_plot
   let above = 1000 * (vref_max - $vref_settled)
   let below = 1000 * ($vref_settled - vref_min)

@@ -78,7 +78,10 @@ xkick_pull5 kick_5 vref kick_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 
 xkick_pull6 kick   vref kick_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick_cap   vdd    kick     sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xkick_sense kick     vref     vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstart      gate     kick     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Start current is injected into branch_a, never pulled from the gate. Pulling
+* the gate let VREF rise long before the lead capacitor on branch_a charged, so
+* the amplifier saw branch_b above branch_a and shut the core off again.
+xinject     branch_a idle     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboost      tail     kick     vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
@@ -130,6 +133,9 @@ cw_branch_a branch_a vss 2f
 xlead branch_a vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 cw_branch_b branch_b vss 2f
 cw_vref     vref     vss 2f
+
+* VREF filter, about 0.8 pF against R2, for the 1 MHz supply rejection
+xfilter_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_mirror   mirror   vss 1f
 cw_tail     tail     vss 1f
 cw_kick     kick     vss 1f

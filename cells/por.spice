@@ -9,30 +9,33 @@
 * Divider
 * ----------------------------------------------------------------------------
 
-* units of 30 um at 0.35 um wide (about 220 kohm), 45 units and 9.9 Mohm in all
-* tap ratio 25/45 = 0.556 on the way up, 25/42 = 0.595 once the top three units are shorted
-xdiv_top1     VDD        upper1     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=89.4
+* units of 29.8 um at 0.35 um wide, 46.8 units and about 10 Mohm in all
+* Asserted, the bottom 1.8 units are shorted and the tap ratio is 25/45 = 0.556.
+* Released, the top 1.8 units are shorted instead and the ratio is 26.8/45 = 0.595.
+xdiv_top1     VDD        upper1     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=53.6
 xdiv_top2     upper1     upper2     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
 xdiv_top3     upper2     upper3     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
 xdiv_top4     upper3     upper4     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
-xdiv_top5     upper4     tap        VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=59.6
+xdiv_top5     upper4     tap        VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=95.4
 xdiv_bot1     tap        lower1     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
 xdiv_bot2     lower1     lower2     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
 xdiv_bot3     lower2     lower3     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
 xdiv_bot4     lower3     lower4     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
-xdiv_bot5     lower4     VSS        VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
+xdiv_bot5     lower4     lower5     VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=149
+xdiv_bot6     lower5     VSS        VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=53.6
 
 * compensation
 * Each section gets R times C of about 1.5 us, so the tap follows a fast ramp
-* without lag and the ratio steps at once when the hysteresis switch moves.
-* The bottom capacitor was trimmed in .ac for a flat tap response to 10 MHz,
-* because the pair gate and the resistor bodies add about 40 fF to the tap.
-xcomp_switch  VDD        upper1          sky130_fd_pr__cap_mim_m3_1  w=33.2  l=33.2
-xcomp_top     upper1     tap             sky130_fd_pr__cap_mim_m3_1  w=14    l=14
-xcomp_bot     tap        VSS             sky130_fd_pr__cap_mim_m3_1  w=10.7  l=10.7
+* without lag. One switch closes on each transition, so the tap steps at once
+* in the new direction and the rest settles the same way.
+xcomp_switch  VDD        upper1          sky130_fd_pr__cap_mim_m3_1  w=43.1  l=43.1
+xcomp_top     upper1     tap             sky130_fd_pr__cap_mim_m3_1  w=13.5  l=13.5
+xcomp_bot     tap        lower5          sky130_fd_pr__cap_mim_m3_1  w=10.7  l=10.7
+xcomp_ground  lower5     VSS             sky130_fd_pr__cap_mim_m3_1  w=43.1  l=43.1
 
-* hysteresis switch
+* hysteresis switches
 xswitch       upper1     release_b  VDD  VDD  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xswitch_low   lower5     release_b  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -53,7 +56,13 @@ xboost5       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  
 xboost6       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 xboost7       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 xboost8       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost_switch tail       release_b  boost VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+xboost_switch tail       boost_on   boost VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* boost switch drive
+* The boost follows release_b through about 100 ns, so the tail current steps
+* slowly against the mirror pole and its kick cannot flip the comparator back.
+xboost_delay  release_b  boost_on   VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=175
+xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=7     l=7
 
 * ----------------------------------------------------------------------------
 * Comparator

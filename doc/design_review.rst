@@ -98,3 +98,52 @@ bench figure that shows the fix holding.
      - 140 core-minutes planned, no circuit fault on a start-up row, the
        start-up deck keeps the synthesised logic netlist.
      - measured run time of each bench, in the README's table of results
+
+2 Second reading
+================
+
+A second reading of the plan against the specification found the cases below,
+again by hand. Each was then shown or ruled out with the shortest run named in
+the table, and the fix went into the circuit, logic or bench at the cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Diodes from VDD into a pull-down resistor form a divider, so the sense
+       gain is below 1 and cannot be the 2 the limiter budget relies on. A
+       three-diode nfet_01v8 stack into 0.74 Mohm reaches a largest gain of
+       0.25 from 0.5 to 2.0 V at typical (a .dc run of that stack alone).
+     - major
+     - The stack is fed from VDD through a resistor and sets the gate of a
+       PMOS common-source stage, whose drain drives the pull-down and the
+       shunt gate. Its pole is in the limiter loop bench.
+     - limiter_loop ishunt figures (own rows shunt_leak, shunt_idle,
+       shunt_high) and phase_margin_deg, clamp vdd_max_v
+   * - S2
+     - READY at 90% of the core current comes when VREF is still near
+       0.54 V, and VREF lags the current through R2. On a supply ramp of 3
+       to 30 us READY can come near 0.98 V and the reset release below
+       0.99 V, which neither the slow por sweep nor the -10 dBm start-up
+       shows.
+     - major
+     - READY also waits until VREF itself is within 2% of its final value,
+       compared against a fast replica of the core current into a scaled
+       resistor.
+     - ref_startup release_v and releases at ramps of 3, 10 and 30 us (own
+       rows ramp_release_vdd and ramp_releases)
+   * - S3
+     - If ACT were the clock gate's enable and the start-up deck loaded it
+       as an output, the inverters would never toggle and every start-up row
+       would still pass, with VREF at its quietest.
+     - major
+     - ACT is an output of core_load, the end of its last inverter chain,
+       and the clock gate is enabled by the synchronised reset. The
+       start-up bench counts full-swing ACT edges from 8 to 12 us.
+     - startup act_edges (own row logic_edges, exactly 8 at every corner)

@@ -1,0 +1,73 @@
+ref_startup: bandgap and reset on a supply ramp from zero
+* ----------------------------------------------------------------------------
+* ref_startup.sp
+* VREF, READY and POR_N on a supply ramp
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+
+vsupply supply 0 pwl(0 0 {ramp_us * 1u} {vdd})
+rsupply supply vdd 10
+
+* ----------------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------------
+
+xbandgap vdd vref ibias ready 0 bandgap
+xpor     vdd vref ibias ready por_n 0 por
+
+* synchroniser input of the logic
+xload_n  sync por_n 0   0   sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88  ps=1.88
+xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+.tran 10n {(3 * ramp_us + 20) * 1u} uic
+
+.control
+set num_threads=1
+save v(vdd) v(vref) v(por_n) v(ready)
+run
+wrdata ref_startup.dat v(vdd) v(vref) v(por_n) v(ready)
+
+let seconds = time
+let points = length(seconds)
+let final = v(vref)[points - 1]
+echo "vref_v = $&final"
+
+* READY rising through VDD/2
+let half = v(ready) - v(vdd) / 2
+let ready_at = -1
+let k = 1
+while k < points
+  if half[k - 1] < 0 and half[k] >= 0 and ready_at < 0
+    let ready_at = 1e6 * seconds[k]
+  end
+  let k = k + 1
+end
+if ready_at < 0
+  echo "error: READY never rises"
+else
+  echo "ready_us = $&ready_at"
+end
+
+* last time VREF is outside 6 mV of its final value
+* The relational operator is written gt because a bare > in a let line is
+* taken as output redirection.
+let outside = abs(v(vref) - final) gt 6m
+let settle_at = 0
+let k = 0
+while k < points
+  if outside[k] > 0
+    let settle_at = 1e6 * seconds[k]
+  end
+  let k = k + 1
+end
+echo "settle_us = $&settle_at"
+.endc
+
+.end
