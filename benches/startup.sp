@@ -48,7 +48,7 @@ xpor_op vdd_settled vref_op ibias_op ready_op por_n_op 0 por
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(por_n) v(act)
+save v(vdd) v(vref) v(por_n) v(act) v(vref_op)
 tran 50p 12u 0 50p
 set tran_plot = $curplot
 meas tran vdd_final avg v(vdd) from=11.5u to=12u
@@ -59,6 +59,7 @@ wrdata startup.dat v(vdd) v(vref) v(por_n) v(act)
 * The deviation is taken against a second copy of the reference held at the
 * settled VDD, solved after the transient.
 if vdd_final > 0.5
+  echo "vdd_final_v = $&vdd_final"
   alter vsettled dc = $&vdd_final
   op
   let settled = v(vref_op)
@@ -71,7 +72,6 @@ if vdd_final > 0.5
     let deviation = below
   end
   if $vref_settled > 0.3 and $vref_settled < 0.9
-    echo "vdd_final_v = $&vdd_final"
     echo "vref_op_v = $vref_settled"
     echo "vref_dev_mv = $&deviation"
   else

@@ -79,7 +79,7 @@ xkick_pull6 kick   vref kick_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 
 xkick_cap   vdd    kick     sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xkick_sense kick     vref     vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Start current is injected into branch_a, never pulled from the gate. Pulling
-* the gate let VREF rise long before the lead capacitor on branch_a charged, so
+* the gate let VREF rise long before the phase-lead capacitor on branch_a charged, so
 * the amplifier saw branch_b above branch_a and shut the core off again.
 xinject     branch_a idle     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboost      tail     kick     vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

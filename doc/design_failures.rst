@@ -73,3 +73,69 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    coupling through the output source reached VREF unfiltered (13.4, 14.9 and
    10.4 dB at tt, ss_cold and ff_hot). Fixed: a 20 x 20 um MIM capacitor on
    VREF, about 0.8 pF.
+
+3.2 VREF oscillated after a supply ramp (ref_startup, tt)
+   With VDD steady at 1.5 V, VREF swung between about 0.15 and 1.1 V and the
+   reset released two to six times, although the loop bench showed 59 degrees
+   of small-signal margin. The start-up branch pulled the source gates low, so
+   VREF rose within a microsecond while branch_a, which carries the 7 pF lead
+   capacitor, lagged near 0.17 V. The amplifier then saw branch_b above
+   branch_a and shut the core off, VREF fell and the start-up fired again.
+   Fixed: the start-up now injects current into branch_a and still senses
+   VREF. At tt every ramp from 1 to 100 us gives one release and VREF within
+   1.7% of 0.6 V. ss_cold and ff_hot still miss rows (3.5).
+
+3.3 Settling time read wrong (ref_startup)
+   A bare ``>`` in a ``let`` line of the deck redirected output to a file
+   named after its right-hand side, so every settle_us printed before was
+   wrong. Fixed: the comparison is written ``gt``.
+
+3.4 False operating points of res_xhigh_po (vref, 1.8 V, mismatch samples)
+   Some samples at 1.8 V converge to a point where a res_xhigh_po sits at
+   kilovolts, in the reset's divider or in R2, R0 and the replica window, where
+   the model's voltage coefficient makes the resistance negative. Nodesets and
+   a retry with ``noopiter`` made 1.2 V converge in every sample, but at 1.8 V
+   9 of 30 samples still fail, and which ones changes between invocations. The
+   deck reports such a run as an error and prints no figure. Not fixed.
+
+3.5 READY and start-up at the corners (ref_startup, ss_cold and ff_hot)
+   At ss_cold a 1 us ramp leaves VREF at 0.734 V at the end of the run, and a
+   10 us ramp gives two releases, the first at 0.60 V. At ff_hot READY crosses
+   VDD/2 in the first nanosecond of the ramp, while the logic is undefined, and
+   a 3 us ramp gives two releases, the first at 0.948 V. READY checks VREF
+   against a replica window of 0.977 to 1.108 times VREF but has no separate
+   check of the core current. Not fixed.
+
+3.6 Quiescent current above its share (iq, tt)
+   The bandgap and reset draw about 1.0 uA at 1.5 V against 0.95 uA of
+   budget, and the iq bench gave 1.060 uA for reference, limiter and reset,
+   inside the 1.2 uA limit. Not reduced.
+
+4 Power-on reset
+================
+
+4.1 POR_N chattered at the assertion point (por with stand-ins for the reference, tt)
+   One switch shorted the top divider unit for hysteresis. On assertion its
+   compensation capacitor was still discharged, so the tap drifted down over
+   about 1.5 us with almost no overdrive, and the tail boost switching on kicked
+   the comparator's output node back. POR_N chattered three times, giving five
+   releases instead of two. Fixed: a second switch shorts part of the bottom
+   section while the reset is asserted, so one switch closes on each
+   transition and the tap steps about 18 mV at once in the new direction.
+
+4.2 Double release on a fast ramp (ramp of 0.6 V/us, ff_hot, stand-ins)
+   After 4.1, the tail boost turning off kicked the comparator the other way
+   and POR_N fell and rose again within 4 ns. Fixed: the boost switch's gate
+   follows the released state through about 100 ns of RC.
+
+4.3 Reset against a dead reference (por, every corner)
+   On the second rise of the sweep READY followed VDD while VREF was still
+   near zero, and on the first rise at ss_cold VREF stayed near zero up to
+   1.22 V, giving three releases and a release at 1.232 V. The cause is in the
+   bandgap's READY (3.5). Not fixed.
+
+4.4 False release below 0.6 V (fast ramp, ss_cold, stand-ins)
+   Below about 0.6 V the comparator does not work and its output leans
+   towards released, so POR_N sits near VDD/2 when VDD passes 0.6 V. Only a
+   low READY holds it, so READY must be valid at that supply. Not fixed in the
+   bandgap.
