@@ -13,7 +13,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist gmid test signoff crossings clean
+.PHONY: all startup netlist gmid test signoff results clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -54,6 +54,10 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/nerith.toml
+
+# README results table from the last sign-off run, named by RUN
+results:
+	$(PYTHON) model/results_table.py build/signoff/nerith/spec "$(RUN)" README.md signoff/pending
 
 clean:
 	rm -rf build

@@ -51,7 +51,8 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    The first cut of that topology, with two nfet_01v8 diodes of 4/1 um and a
    4 Mohm feed, drew only 0.13 uA at 1.75 V, and the clamp bench peaked at
    2.28 V at 0 dBm. The diodes ran at too high a current density. Fixed: two
-   12/0.5 um lvt diodes on a 40 Mohm feed put the 25 uA point near 1.73 V.
+   12/0.5 um lvt diodes on a 40 Mohm feed put the 25 uA point near 1.73 V,
+   and the clamp bench then peaked at 1.72 V at tt.
 
 2.3 Phase margin of 13 degrees at 250 uA (limiter_loop, tt)
    The shunt's transconductance at the largest current put the crossover at
@@ -139,3 +140,28 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    towards released, so POR_N sits near VDD/2 when VDD passes 0.6 V. Only a
    low READY holds it, so READY must be valid at that supply. Not fixed in the
    bandgap.
+
+5 Whole circuit
+===============
+
+5.1 Reference starts late in the start-up run (startup, tt and ss_cold)
+   VDD reaches 1.08 V before 2 us, but VREF stays near 0.15 V until VDD is
+   near 1.6 V, so the reset releases at 10.4 us (tt) and 10.0 us (ss_cold)
+   instead of before 4 us, and VREF still moves by tens of mV from 8 to 12 us.
+   The bandgap's start-up branch does not fire on the slow tail of the
+   harvested ramp. Not fixed.
+
+5.2 Single release against a dead reference (startup, ff_hot)
+   At ff_hot POR_N rises at 1.33 us with VDD at 1.02 V and VREF at 0.09 V,
+   then falls again and stays low to the end of the run, because READY glitches
+   high near zero supply and never rises for good. The release count reads 1
+   and the release voltage 1.02 V, so those rows look met, but core_load never
+   runs, which the count of ACT edges shows (0 from 8 to 12 us). Not fixed.
+
+5.3 Reference operating point not solved (startup, every corner)
+   The deck saved only the plotted nodes, so after the transient the operating
+   point of the second reference copy had no VREF vector, and the run was void
+   although VDD had settled. The reference also has a zero-current solution.
+   Fixed: the copy's VREF is saved, the supply figure is printed before the
+   operating point, and nodesets start the copy near its working point (0.6007
+   V at 1.73 V, tt, in a deck of that step alone).

@@ -137,7 +137,9 @@ the table, and the fix went into the circuit, logic or bench at the cause.
        compared against a fast replica of the core current into a scaled
        resistor.
      - ref_startup release_v and releases at ramps of 3, 10 and 30 us (own
-       rows ramp_release_vdd and ramp_releases)
+       rows ramp_release_vdd and ramp_releases). Met at tt; at ss_cold and
+       ff_hot the reset still releases at 0.60 and 0.95 V, so both rows are
+       pending.
    * - S3
      - If ACT were the clock gate's enable and the start-up deck loaded it
        as an output, the inverters would never toggle and every start-up row
@@ -146,4 +148,7 @@ the table, and the fix went into the circuit, logic or bench at the cause.
      - ACT is an output of core_load, the end of its last inverter chain,
        and the clock gate is enabled by the synchronised reset. The
        start-up bench counts full-swing ACT edges from 8 to 12 us.
-     - startup act_edges (own row logic_edges, exactly 8 at every corner)
+     - startup act_edges (own row logic_edges, exactly 8 at every corner).
+       The row is pending, since the reset releases after 10 us at tt and
+       ss_cold and falls back at ff_hot, and it is the row that shows the
+       ff_hot failure.

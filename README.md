@@ -27,7 +27,14 @@ synchroniser, a kit clock gate and 32 kit inverters clocked at 1 MHz.
 
 ## 1 Results
 
-RESULTS_TABLE
+<!-- results begin: written by model/results_table.py -->
+<!-- results end -->
+
+The start-up deck holds 285 transistors (218 in the circuit, 131 of them in
+core_load's kit cells, which are netlisted finger by finger, and 67 in the
+second reference and reset used for the operating point of VREF). With a
+50 ps largest step over 12 us it takes about 20 minutes at one thread, above
+the 12 minutes planned for it, and it is the critical path of CI.
 
 ## 2 Blocks
 
