@@ -3,6 +3,7 @@
 # Build, test and sign-off targets of nerith
 # ----------------------------------------------------------------------------
 
+SHELL     := /bin/bash
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 KIT_HD     = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -13,7 +14,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist gmid test signoff results clean
+.PHONY: all startup netlist gmid test signoff readme clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -22,8 +23,15 @@ export PDK_ROOT
 all: startup
 
 startup: netlist
-	signoff sim signoff/nerith.toml startup --corner $(CORNER)
-	$(PYTHON) model/plot_startup.py $(STARTUP)/startup.dat build/startup_$(CORNER).png
+	@mkdir -p build; \
+	signoff sim signoff/nerith.toml startup --corner $(CORNER) 2>&1 | tee build/startup_$(CORNER).log; \
+	status=$${PIPESTATUS[0]}; \
+	$(PYTHON) model/plot_startup.py $(STARTUP)/startup.dat build/startup_$(CORNER).png || status=1; \
+	missed=$$(grep -E '^row [^,]+, (missed|not measured)' build/startup_$(CORNER).log); \
+	if [ -n "$$missed" ]; then echo "rows missed at $(CORNER):"; echo "$$missed"; \
+	elif [ "$$status" -ne 0 ]; then echo "the start-up run failed at $(CORNER): see build/startup_$(CORNER).log"; \
+	else echo "every start-up row met at $(CORNER)"; fi; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Logic netlist
@@ -55,9 +63,9 @@ test: netlist
 signoff: netlist
 	signoff run signoff/nerith.toml
 
-# README results table from the last sign-off run, named by RUN
-results:
-	$(PYTHON) model/results_table.py build/signoff/nerith/spec "$(RUN)" README.md signoff/pending
+# README results table from the last whole sign-off run, named by RUN
+readme:
+	$(PYTHON) model/results_table.py build/signoff/nerith "$(RUN)" signoff/nerith.toml README.md
 
 clean:
 	rm -rf build

@@ -48,13 +48,13 @@ xpor_op vdd_settled vref_op ibias_op ready_op por_n_op 0 por
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(por_n) v(act) v(vref_op)
+save v(vdd) v(vref) v(por_n) v(act) v(xnerith.ready) v(vref_op)
 tran 50p 12u 0 50p
 set tran_plot = $curplot
 meas tran vdd_final avg v(vdd) from=11.5u to=12u
 meas tran vref_max max v(vref) from=8u to=12u
 meas tran vref_min min v(vref) from=8u to=12u
-wrdata startup.dat v(vdd) v(vref) v(por_n) v(act)
+wrdata startup.dat v(vdd) v(vref) v(por_n) v(act) v(xnerith.ready)
 
 * The deviation is taken against a second copy of the reference held at the
 * settled VDD, solved after the transient.

@@ -152,3 +152,123 @@ the table, and the fix went into the circuit, logic or bench at the cause.
        The row is pending, since the reset releases after 10 us at tt and
        ss_cold and falls back at ff_hot, and it is the row that shows the
        ff_hot failure.
+
+3 Review of the first whole circuit
+===================================
+
+The first whole circuit was read as netlists, and its sign-off run on a clean
+clone was read as figures and as the waveforms of startup, ref_startup and por
+at the three corners. Cases T1 to T10 come from that run. Cases U1 to U3 come
+from a reading of the changed plan, worked by hand. The table gives each case,
+its severity, the fix and the bench figure that covers it. Section 4 of the
+README gives the figures of the run that judged each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The start-up path was pfet_01v8 and conducted only above about 1.1 V,
+       so VREF stayed below 10 mV up to 1.15 V (tt) and 1.20 V (ss_cold) on
+       the por sweep, and the release followed the reference's start.
+     - critical
+     - A start-up path that conducts from about 0.6 V at every corner and
+       lets go once the core runs.
+     - por vref_at_0v99_v (own row vref_at_0v99, 0.57 to 0.63 V at every
+       corner), por release_v
+   * - T2
+     - 7.2 pF on branch_a and 0.8 pF on VREF against megohms gave time
+       constants of 3.5 us, so VREF overshot and settled after 20 us, and the
+       start-up rows missed by 87 mV (tt) and 373 mV (ss_cold).
+     - critical
+     - No picofarad capacitor on the core nodes, the OTA tail boosted until
+       READY, the loop's margin shown boosted and quiescent.
+     - ref_startup settle_us (own row ref_settle, at most 4 us on the 1 us
+       ramp), startup release_us and vref_dev_mv
+   * - T3
+     - READY compared VREF with a replica of the same current, which agrees
+       at any current, and its NAND had pfet_01v8 pull-ups undriven below
+       1 V, so READY was high with a dead reference and POR_N released at
+       1.02 V with VREF at 0.09 V (ff_hot).
+     - critical
+     - READY low by construction below the reference's floor, and high only
+       once the core current is shown settled, with a delay that tracks the
+       loop.
+     - startup vref_at_release_v and ready_us (own rows), ref_startup
+       vref_at_release_v, releases and release_v at five ramps, por releases
+   * - T4
+     - Below 1 V POR_N rose to 0.3 to 0.4 V, and the release count armed only
+       at 0.6 V, so such half levels went uncounted.
+     - major
+     - An output stage whose pull-down wins from the lowest supply at which
+       it can act, and the release count armed at 0.4 V.
+     - startup, ref_startup and por release counts, tests of
+       benches/measure.py
+   * - T5
+     - The limiter's knee rose about 0.3 V from tt to ss_cold, so ss_cold
+       took 0.19 uA at 1.75 V and VDD settled at 1.89 V.
+     - critical
+     - A knee that rises at most about 0.15 V, with the slope after it.
+     - limiter_loop ishunt figures (own rows shunt_high, shunt_leak,
+       shunt_idle), clamp, startup vdd_final_v
+   * - T6
+     - 53 of 180 mismatch runs stopped on a false res_xhigh_po operating
+       point, so vref_high and vref_low were not measured.
+     - major
+     - Each sample's operating point is reached as the circuit reaches it,
+       from a supply rising from zero, and a false point is an error.
+     - vref vref_max and vref_min, every sample giving a value
+   * - T7
+     - The pending list and the README quoted figures that no run made, and
+       the README's table was a placeholder.
+     - major
+     - The README's table is written from the sign-off report by a committed
+       generator that names the run, and each pending reason quotes that run.
+     - ``make readme`` against build/signoff/nerith/report.json
+   * - T8
+     - The match lost a third of the available power (16.1% reflected, 20.4%
+       in the coil), because the multiplier's input was 14.6 kohm.
+     - minor
+     - The match is refitted once at tt and -13 dBm on the extracted core and
+       held fixed.
+     - harvest efficiency_pct, reflected_pct and match_loss_pct on the
+       extracted core
+   * - T9
+     - ``make`` stopped with an error after the start-up run and never wrote
+       its plot, because a missed row makes ``signoff sim`` exit non-zero.
+     - major
+     - The main job writes its plot and names the missed rows whatever the
+       verdict, then exits with the simulation's status.
+     - ``make`` on a clean clone
+   * - T10
+     - VDD's rise stalled near 1.3 V at every corner, about 9 uA going to the
+       limiter while its sense node lagged behind VDD through 52 Mohm.
+     - major
+     - A sense node that follows VDD on a ramp.
+     - limiter_loop ishunt_ramp_ua (own row shunt_ramp, at most 1 uA below
+       1.3 V on a 1 us ramp)
+   * - U1
+     - At 1 MHz the supply reaches VREF through the degeneration nodes, not
+       the gates, so a gate capacitor to VDD gives no rejection.
+     - critical
+     - Degeneration nodes that follow VDD, or a VREF filter that fits the
+       start-up.
+     - reference psrr_1mhz_db at every corner, startup vref_dev_mv
+   * - U2
+     - Without the branch_a capacitor the loop crosses at 105 to 150 kHz,
+       and buying it back costs quiescent current or mismatch.
+     - major
+     - Speed from the boosted OTA while the reference starts.
+     - loop phase_margin_deg and unity_gain_khz boosted and quiescent,
+       ref_startup settle_us, iq
+   * - U3
+     - A READY delay of IBIAS into a MIM capacitor follows R times C, not the
+       loop, and would rise at 4.1 us at ss_cold.
+     - major
+     - A delay timed by a copy of the OTA tail into a MOS capacitor.
+     - startup ready_us (own row ready_time, at most 3.2 us)

@@ -20,11 +20,12 @@ def main(argv):
     if len(argv) != 3:
         print("usage: plot_startup.py startup.dat OUT.png", file=sys.stderr)
         return 2
-    time, waves = read_wrdata(argv[1], ["vdd", "vref", "por_n", "act"])
+    time, waves = read_wrdata(argv[1], ["vdd", "vref", "por_n", "act", "ready"])
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     time_us = time * 1e6
     axis.plot(time_us, waves["vdd"], label="VDD", linewidth=0.8)
     axis.plot(time_us, waves["vref"], label="VREF", linewidth=0.8)
+    axis.plot(time_us, waves["ready"], label="READY", linewidth=0.8)
     axis.plot(time_us, waves["por_n"], label="POR_N", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")

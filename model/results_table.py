@@ -4,95 +4,151 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import json
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN   = "<!-- results begin: written by model/results_table.py -->"
 END     = "<!-- results end -->"
+SOURCES = {"schematic": "schematic", "configured": "extracted"}
 
 
-def read_values(spec_dir):
-    """Figures of each row at each place, from signoff's values.csv."""
-    path = spec_dir / "values.csv"
-    rows = defaultdict(lambda: defaultdict(list))
-    units, sources = {}, {}
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def read_rows(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = {}
+    for included in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        rows.update(read_rows(included))
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def read_report(run_dir):
+    """Verdict and the state of each spec item, from signoff's report.json."""
+    path = Path(run_dir) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        verdict = report["verdict"]
+        items = report["checks"]["spec"]["items"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"cannot read the spec check of {path}: {error!r}") from error
+    states = {}
+    for item in items:
+        state = "pending" if "pending" in item else item["status"]
+        states[item["name"]] = state
+    return verdict, states
+
+
+def corner_of(where):
+    corner = next((name for name in CORNERS if where == name or where.startswith(name + " ")
+                   or where.startswith(name + ",") or where.startswith(name + "/")), None)
+    if corner is None:
+        raise ValueError(f"unknown place {where!r}")
+    return corner
+
+
+def read_values(run_dir):
+    """Figures of each row at each corner, from signoff's spec/values.csv."""
+    path = Path(run_dir) / "spec" / "values.csv"
+    values = defaultdict(lambda: defaultdict(list))
+    sources = defaultdict(set)
     with open(path, newline="") as handle:
-        for line in csv.DictReader(handle):
-            where = line["where"]
-            corner = next((c for c in CORNERS if where == c or where.startswith(c + " ")
-                           or where.startswith(c + "_")), None)
-            if corner is None:
-                raise ValueError(f"{path}: unknown place {where!r}")
-            rows[line["row"]][corner].append(float(line["value"]))
-            units[line["row"]] = line["unit"]
-            sources[line["row"]] = line["netlist"]
-    return rows, units, sources
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ValueError(f"{path} has columns {reader.fieldnames}")
+        for line in reader:
+            values[line["row"]][corner_of(line["where"])].append(float(line["value"]))
+            sources[line["row"]].add(SOURCES[line["netlist"]])
+    return values, sources
 
 
-def bench_minutes(spec_dir):
+def bench_minutes(run_dir):
     """Longest wall time of one run of each bench, from its run folder's files."""
     minutes = {}
-    for bench in sorted(p for p in spec_dir.iterdir() if p.is_dir()):
+    for bench in sorted(p for p in (Path(run_dir) / "spec").iterdir() if p.is_dir()):
         longest = 0.0
-        for run in (p for p in bench.iterdir() if p.is_dir()):
-            start = run / "run.log.cmd"
-            ends = [run / name for name in ("run.log", "post.log") if (run / name).exists()]
-            if start.exists() and ends:
+        for start in bench.rglob("run.log.cmd"):
+            ends = [start.parent / name for name in ("run.log", "post.log") if (start.parent / name).exists()]
+            if ends:
                 longest = max(longest, max(e.stat().st_mtime for e in ends) - start.stat().st_mtime)
         minutes[bench.name] = longest / 60
     return minutes
 
 
-def figure_text(values):
-    if not values:
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g}" if low == high else f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "printed only"
+
+
+def figure_text(numbers):
+    if not numbers:
         return "-"
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g}"
+    low, high = min(numbers), max(numbers)
+    if len(numbers) == 1 or f"{low:.4g}" == f"{high:.4g}":
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
 
 
-def table(spec_dir, run_name, pending):
-    rows, units, sources = read_values(spec_dir)
-    lines = [f"The figures below come from the sign-off run {run_name}, on the schematic of every "
-             "block (no block is drawn yet). A row with several runs at a corner (ramps, supplies, "
-             "mismatch samples) gives their range. A dash means no value at that corner, because the "
-             "row is judged at tt alone or because its run gave no value. The state says whether the "
-             "row stands on the pending list.",
+def table(run_dir, run_name, config):
+    rows = read_rows(config)
+    verdict, states = read_report(run_dir)
+    values, sources = read_values(run_dir)
+    lines = [f"The table below was written by model/results_table.py from {run_name}, whose verdict "
+             f"was SIGNOFF {verdict}. Where a row has several runs at a corner (ramps, supplies, "
+             "mismatch samples) the range is given. A dash means no value at that corner, because "
+             "the row is judged at tt alone or because its run gave none. The source is the "
+             "extracted layout where every block of the bench is drawn (the multiplier alone), "
+             "and the schematic otherwise, with the multiplier extracted wherever it takes part.",
              "",
-             "| Row | Unit | tt | ss_cold | ff_hot | Source | State |",
-             "|---|---|---|---|---|---|---|"]
-    for key in pending:
-        name = key.split(":")[-1]
-        if key.startswith("nerith:spec:") and name not in rows:
-            rows[name] = {}
-            units[name] = ""
-            sources[name] = "not measured"
-    for name in sorted(rows):
-        state = "pending" if f"nerith:spec:{name}" in pending else "not pending"
-        cells = [figure_text(rows[name].get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {name} | {units[name]} | " + " | ".join(cells)
-                     + f" | {sources[name]} | {state} |")
-    lines += ["", "Each bench's longest single run in that run, at one ngspice thread:", "",
-              "| Bench | Minutes |", "|---|---|"]
-    for bench, minutes in bench_minutes(spec_dir).items():
+             "| Row | Limit | Unit | tt | ss_cold | ff_hot | Source | State |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        state = "stretch" if row.get("stretch") else states.get(name, "not judged")
+        source = ", ".join(sorted(sources[name])) or "no value"
+        cells = [figure_text(values[name].get(corner, [])) for corner in CORNERS]
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {source} | {state} |")
+    lines += ["", "Each bench's longest single run in that sign-off run, at one ngspice thread, "
+              "is given below in minutes.", "", "| Bench | Minutes |", "|---|---|"]
+    for bench, minutes in bench_minutes(run_dir).items():
         lines.append(f"| {bench} | {minutes:.1f} |")
     return "\n".join(lines)
 
 
-def main():
-    spec_dir, run_name, readme, pending_path = (Path(sys.argv[1]), sys.argv[2],
-                                                 Path(sys.argv[3]), Path(sys.argv[4]))
-    pending = {line.split()[0] for line in pending_path.read_text().splitlines() if line.strip()}
+def main(argv):
+    if len(argv) != 5:
+        print("usage: results_table.py RUN_DIR RUN_NAME CONFIG README", file=sys.stderr)
+        return 2
+    run_dir, run_name, config, readme = Path(argv[1]), argv[2], Path(argv[3]), Path(argv[4])
+    if not run_name.strip():
+        raise ValueError("the run must be named")
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         raise ValueError(f"{readme} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n\n" + table(spec_dir, run_name, pending) + "\n\n" + END + tail)
+    readme.write_text(head + BEGIN + "\n\n" + table(run_dir, run_name, config) + "\n\n" + END + tail)
+    print(f"wrote the results table of {run_dir} into {readme}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
