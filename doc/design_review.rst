@@ -179,7 +179,7 @@ README gives the figures of the run that judged each fix.
      - critical
      - A start-up path that conducts from about 0.6 V at every corner and
        lets go once the core runs.
-     - por vref_at_0v99_v (own row vref_at_0v99, 0.57 to 0.63 V at every
+     - por vref_at_0v99_v (own row vref_at_floor, 0.57 to 0.63 V at every
        corner), por release_v
    * - T2
      - 7.2 pF on branch_a and 0.8 pF on VREF against megohms gave time
