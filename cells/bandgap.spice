@@ -10,22 +10,22 @@
 * ----------------------------------------------------------------------------
 
 * source degeneration
-xdegen_a       vdd       degen_a    vss  sky130_fd_pr__res_xhigh_po w=1.41 l=561.88
-xdegen_b       vdd       degen_b    vss  sky130_fd_pr__res_xhigh_po w=1.41 l=561.88
-xdegen_ref     vdd       degen_ref  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=561.88
-xdegen_bias    vdd       degen_bias vss  sky130_fd_pr__res_xhigh_po w=0.69 l=634.0
-xdegen_tail    vdd       degen_tail vss  sky130_fd_pr__res_xhigh_po w=0.69 l=1585.0
-xdegen_replica vdd       degen_rep  vss  sky130_fd_pr__res_xhigh_po w=1.41 l=1123.79
+* The bodies are tied to VDD, over an n-well on VDD, so the parasitic capacitance
+* of each degeneration node goes to VDD and the node follows a supply ripple.
+xdegen_a       vdd       degen_a    vdd  sky130_fd_pr__res_xhigh_po w=1.41 l=561.88
+xdegen_b       vdd       degen_b    vdd  sky130_fd_pr__res_xhigh_po w=1.41 l=561.88
+xdegen_ref     vdd       degen_ref  vdd  sky130_fd_pr__res_xhigh_po w=1.41 l=561.88
+xdegen_bias    vdd       degen_bias vdd  sky130_fd_pr__res_xhigh_po w=0.69 l=634.0
+xdegen_tail    vdd       degen_tail vdd  sky130_fd_pr__res_xhigh_po w=0.69 l=1585.0
 
 * core sources, 120 nA each
 xsource_a   branch_a  gate degen_a    vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
 xsource_b   branch_b  gate degen_b    vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
 xsource_ref vref      gate degen_ref  vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
 
-* bias outputs
+* bias outputs, IBIAS 50 nA, bias_n 24 nA
 xsource_bias    ibias     gate degen_bias vdd sky130_fd_pr__pfet_01v8_lvt w=5.83 l=4 ad=1.69 as=1.69 pd=12.2 ps=12.2
 xsource_tail    bias_n    gate degen_tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.33 l=4 ad=0.676 as=0.676 pd=5.24 ps=5.24
-xsource_replica limit_high gate degen_rep vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.6 ps=28.6
 
 * ----------------------------------------------------------------------------
 * Core
@@ -52,92 +52,118 @@ xr2    vref     vss       vss sky130_fd_pr__res_xhigh_po w=0.69 l=1578.94
 * OTA
 * ----------------------------------------------------------------------------
 
-* tail bias
-xbias_diode bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail       tail   vss    vss sky130_fd_pr__res_xhigh_po w=0.69 l=117.2
+* tail, 260 nA
+xtail tail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=117.2
+
+* tail boost, about 95 nA more until the timer is half-way
+* The boost is kept small because the loop's second pole, at the branch nodes,
+* does not move with it. It ends before READY rises, so the step it leaves in
+* the OTA balance has settled by then.
+xbias_diode   bias_n bias_n   vss   vss sky130_fd_pr__nfet_01v8     w=0.5  l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xboost        boost  bias_n   vss   vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xboost_switch tail   boost_on boost vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair
-xpair_b mirror branch_b tail vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xpair_a gate   branch_a tail vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xpair_b mirror branch_b tail vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xpair_a gate   branch_a tail vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * mirror load
-xdegen_mirror vdd degen_mirror vss sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
-xdegen_out    vdd degen_out    vss sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
-xload_mirror mirror mirror degen_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xload_out    gate   mirror degen_out vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xdegen_mirror vdd    degen_mirror vdd          sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
+xdegen_out    vdd    degen_out    vdd          sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
+xload_mirror  mirror mirror       degen_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xload_out     gate   mirror       degen_out    vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
 
-xkick_pull1 kick_1 vref vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick_pull2 kick_2 vref kick_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick_pull3 kick_3 vref kick_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick_pull4 kick_4 vref kick_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick_pull5 kick_5 vref kick_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick_pull6 kick   vref kick_5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick_cap   vdd    kick     sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xkick_sense kick     vref     vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Start current is injected into branch_a, never pulled from the gate. Pulling
-* the gate let VREF rise long before the phase-lead capacitor on branch_a charged, so
-* the amplifier saw branch_b above branch_a and shut the core off again.
-xinject     branch_a idle     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboost      tail     kick     vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VREF sense, weak high while VREF is below about 0.4 V, 5 nA at 1.5 V after start
+* The pull-ups are gated by IBIAS, so they are strong at zero current and
+* weak once the core runs. The capacitor holds weak at VDD on a fast ramp.
+xkick_pull1 weak_1 ibias vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick_pull2 weak   ibias weak_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick_sense weak   vref  vss    vss sky130_fd_pr__nfet_01v8     w=1    l=1  ad=0.29  as=0.29  pd=2.58 ps=2.58
+xkick_cap   vdd    weak  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* kick, two inverters
+* The first trips low, so kick is high from the lowest supply at which weak
+* follows VDD.
+xkick_bp kick_b weak   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkick_bn kick_b weak   vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xkick_p  kick   kick_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xkick_n  kick   kick_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate pull-down, about 1 uA at 1.5 V
+* Low-threshold NMOS, so it conducts from a supply of about 0.6 V. The
+* resistor limits the current at high supply.
+xstart     gate    kick start_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstart_res start_s vss  vss     sky130_fd_pr__res_xhigh_po w=0.35 l=67.8
+
+* gate clamp while the kick is high
+* A diode-connected PMOS holds the gate near its working level against the
+* pull-down, so the sources cannot run far above their working current while
+* VREF, which lags by about a microsecond, catches up.
+xclamp_switch clamp_s kick_b vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp        gate    gate   clamp_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8   ad=5.8  as=5.8  pd=40.6 ps=40.6
+
+* branch precharge, equal currents into Q1 and into the Q2 array
+* The Q2 array takes the same current as Q1, so its emitter sits one
+* Vt*ln(8) lower, which R0 makes up at the working current. Both OTA inputs
+* then reach their working level together, and the OTA is not driven the
+* wrong way by the larger capacitance behind R0.
+xpre_a branch_a  kick_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpre_b emitter_b kick_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Ready flag
 * ----------------------------------------------------------------------------
 
-* replica window
-xr_window  limit_high limit_low vss sky130_fd_pr__res_xhigh_po w=0.35 l=176.95
-xr_replica limit_low  vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=1323.58
+* timer, a quarter of the OTA load current into a MOS gate, 0 nA once settled
+* It is held at zero while the kick is high, so READY follows the start-up's
+* release by a delay that scales with the OTA current over gate capacitance,
+* as the loop's settling does.
+xdegen_timer  vdd   degen_timer vdd         sky130_fd_pr__res_xhigh_po w=0.69 l=1052.44
+xtimer_source timer mirror      degen_timer vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtimer_reset  timer kick        vss         vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtimer_cap    vss   timer       vss         vss sky130_fd_pr__nfet_01v8     w=4    l=4 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
-* low comparator, high while VREF is above limit_low
-xlow_tail1  low_stack  bias_n     vss       vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlow_tail2  low_tail   bias_n     low_stack vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlow_ref    low_mirror vref       low_tail  vss sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlow_in     above_low  limit_low  low_tail  vss sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlow_mirror low_mirror low_mirror vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlow_out    above_low  low_mirror vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boost end, trips low on the timer
+xboost_p boost_on timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xboost_n boost_on timer vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* high comparator, high while VREF is below limit_high
-xhigh_tail1  high_stack  bias_n      vss        vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhigh_tail2  high_tail   bias_n      high_stack vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xhigh_ref    high_mirror limit_high  high_tail  vss sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhigh_in     below_high  vref        high_tail  vss sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhigh_mirror high_mirror high_mirror vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhigh_out    below_high  high_mirror vdd        vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* supply check, high once VDD is a PMOS threshold above VREF
+* The reset comparator and the core both need about that headroom, so READY
+* waits for it on a slow ramp even after the timer has run out. The sink is a
+* fifth of bias_n, and the kick holds the node low while the core starts.
+xsupply_sense supply_ok vref   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xsupply_sink  supply_ok bias_n vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsupply_reset supply_ok kick   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* start-up off
-xidle_p idle kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xidle_n idle kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* three-input nand
-xnand_p1 not_ready above_low  vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnand_p2 not_ready below_high vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnand_p3 not_ready idle       vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnand_n1 not_ready above_low  nand_1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnand_n2 nand_1    below_high nand_2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnand_n3 nand_2    idle       vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* output
-xready_p ready not_ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xready_n ready not_ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* READY, timer run out and supply high
+* A low input turns its PMOS fully on, so ready_b sits at VDD and READY at
+* zero from the lowest supply at which any device conducts. The capacitors
+* hold both there on a fast ramp.
+xready_bp1 ready_b timer     vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xready_bp2 ready_b supply_ok vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xready_bn1 ready_b timer     ready_s vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xready_bn2 ready_s supply_ok vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xready_p   ready   ready_b   vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xready_n   ready   ready_b   vss     vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xready_cap vdd     ready_b   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xready_low ready   vss       sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ----------------------------------------------------------------------------
-* estimated wire loads
+* Estimated wire loads
 * ----------------------------------------------------------------------------
 
 cw_gate     gate     vss 5f
 cw_branch_a branch_a vss 2f
-xlead branch_a vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 cw_branch_b branch_b vss 2f
 cw_vref     vref     vss 2f
-
-* VREF filter, about 0.8 pF against R2, for the 1 MHz supply rejection
-xfilter_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_mirror   mirror   vss 1f
 cw_tail     tail     vss 1f
+cw_weak     weak     vss 1f
 cw_kick     kick     vss 1f
+cw_timer    timer    vss 1f
 
 .ends bandgap

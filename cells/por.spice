@@ -59,10 +59,11 @@ xboost8       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  
 xboost_switch tail       boost_on   boost VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * boost switch drive
-* The boost follows release_b through about 100 ns, so the tail current steps
-* slowly against the mirror pole and its kick cannot flip the comparator back.
-xboost_delay  release_b  boost_on   VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=175
-xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+* The boost follows release_b through about 1.5 us. VREF carries no
+* capacitor, and a faster step of the tail raised it through the gate of the
+* VREF input by up to 16 mV, which flipped the comparator back (por, ss_cold).
+xboost_delay  release_b  boost_on   VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=1400
+xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=12    l=12
 
 * ----------------------------------------------------------------------------
 * Comparator
