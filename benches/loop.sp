@@ -37,6 +37,13 @@ iprobe_out 0 xbandgap.gate     dc 0 ac 1
 iprobe_a   0 xbandgap.branch_a dc 0 ac 0
 iprobe_b   0 xbandgap.branch_b dc 0 ac 0
 
+* boost hold
+* The OTA tail is boosted until the timer is half-way, so the loop runs in
+* that state while the reference settles. The second pass holds the boost
+* switch on through 1 ohm, the first leaves it to the timer through 1 Tohm.
+vboost_hold boost_hold 0 {vdd}
+rboost_hold boost_hold xbandgap.boost_on 1e12
+
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
@@ -55,42 +62,45 @@ iprobe_b   0 xbandgap.branch_b dc 0 ac 0
 .control
 set num_threads=1
 
+* ----------------------------------------------------------------------------
+* Quiescent state
+* ----------------------------------------------------------------------------
+
 op
 let supply_ua = -1e6 * i(vsupply)
 if supply_ua < 0.2 or supply_ua > 10
   echo "error: supply current outside 0.2 to 10 uA, false operating point"
   quit
 end
+if v(xbandgap.boost_on) > 0.1 * v(vdd)
+  echo "error: the boost is on in the quiescent operating point"
+  quit
+end
 
-* injection at the OTA output
+* injection at the OTA output, then at the Q1 and Q2 inputs
 ac dec 40 10 100meg
-let out_1 = v(xbandgap.gate)
-let a_1 = v(xbandgap.branch_a)
-let b_1 = v(xbandgap.branch_b)
-
-* injection at the Q1 input
+set plot_out = $curplot
 alter iprobe_out acmag=0
 alter iprobe_a acmag=1
 ac dec 40 10 100meg
-let out_2 = v(xbandgap.gate)
-let a_2 = v(xbandgap.branch_a)
-let b_2 = v(xbandgap.branch_b)
-
-* injection at the Q2 input
+set plot_a = $curplot
 alter iprobe_a acmag=0
 alter iprobe_b acmag=1
 ac dec 40 10 100meg
+set plot_b = $curplot
+alter iprobe_b acmag=0
+alter iprobe_out acmag=1
+
+* gb * b - ga * a - y * out = -i for each injection, solved for y
+let out_1 = {$plot_out}.v(xbandgap.gate)
+let a_1 = {$plot_out}.v(xbandgap.branch_a)
+let b_1 = {$plot_out}.v(xbandgap.branch_b)
+let out_2 = {$plot_a}.v(xbandgap.gate)
+let a_2 = {$plot_a}.v(xbandgap.branch_a)
+let b_2 = {$plot_a}.v(xbandgap.branch_b)
 let out_3 = v(xbandgap.gate)
 let a_3 = v(xbandgap.branch_a)
 let b_3 = v(xbandgap.branch_b)
-
-* gb * b - ga * a - y * out = -i for each injection, solved for y
-let out_1 = ac1.out_1
-let a_1 = ac1.a_1
-let b_1 = ac1.b_1
-let out_2 = ac2.out_2
-let a_2 = ac2.a_2
-let b_2 = ac2.b_2
 let det = b_1 * (a_3 * out_2 - a_2 * out_3) - a_1 * (b_3 * out_2 - b_2 * out_3) + out_1 * (b_3 * a_2 - b_2 * a_3)
 let admittance = (b_3 * a_2 - b_2 * a_3) / det
 let ratio = 1 / (admittance * out_1) - 1
@@ -113,14 +123,93 @@ if gain_db[0] > 0
     let k = k + 1
   end
 end
-
-if crossing > 0
-  let unity_khz = crossing / 1000
-  echo "phase_margin_deg = $&margin"
-  echo "unity_gain_khz = $&unity_khz"
-else
-  echo "error: loop gain does not cross 0 dB between 10 Hz and 100 MHz"
+if crossing < 0
+  echo "error: quiescent loop gain does not cross 0 dB between 10 Hz and 100 MHz"
+  quit
 end
+let quiet_margin = margin
+let quiet_khz = crossing / 1000
+set quiet_plot = $curplot
+
+* ----------------------------------------------------------------------------
+* Boosted state
+* ----------------------------------------------------------------------------
+
+alter rboost_hold resistance=1
+op
+let supply_ua = -1e6 * i(vsupply)
+if supply_ua < 0.2 or supply_ua > 10
+  echo "error: supply current outside 0.2 to 10 uA, false operating point"
+  quit
+end
+if v(xbandgap.boost_on) < 0.9 * v(vdd)
+  echo "error: the boost is off in the boosted operating point"
+  quit
+end
+
+ac dec 40 10 100meg
+set plot_out = $curplot
+alter iprobe_out acmag=0
+alter iprobe_a acmag=1
+ac dec 40 10 100meg
+set plot_a = $curplot
+alter iprobe_a acmag=0
+alter iprobe_b acmag=1
+ac dec 40 10 100meg
+
+let out_1 = {$plot_out}.v(xbandgap.gate)
+let a_1 = {$plot_out}.v(xbandgap.branch_a)
+let b_1 = {$plot_out}.v(xbandgap.branch_b)
+let out_2 = {$plot_a}.v(xbandgap.gate)
+let a_2 = {$plot_a}.v(xbandgap.branch_a)
+let b_2 = {$plot_a}.v(xbandgap.branch_b)
+let out_3 = v(xbandgap.gate)
+let a_3 = v(xbandgap.branch_a)
+let b_3 = v(xbandgap.branch_b)
+let det = b_1 * (a_3 * out_2 - a_2 * out_3) - a_1 * (b_3 * out_2 - b_2 * out_3) + out_1 * (b_3 * a_2 - b_2 * a_3)
+let admittance = (b_3 * a_2 - b_2 * a_3) / det
+let ratio = 1 / (admittance * out_1) - 1
+let gain_db = db(ratio)
+let phase_deg = 180 / pi * cph(ratio)
+let hertz = real(frequency)
+
+let points = length(gain_db)
+let crossing = -1
+let margin = -1
+if gain_db[0] > 0
+  let k = 1
+  while k < points
+    if gain_db[k] <= 0 and crossing < 0
+      let share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+      let crossing = hertz[k - 1] * exp(share * ln(hertz[k] / hertz[k - 1]))
+      let margin = 180 + phase_deg[k - 1] + share * (phase_deg[k] - phase_deg[k - 1])
+    end
+    let k = k + 1
+  end
+end
+if crossing < 0
+  echo "error: boosted loop gain does not cross 0 dB between 10 Hz and 100 MHz"
+  quit
+end
+let boost_margin = margin
+let boost_khz = crossing / 1000
+let quiet_margin = {$quiet_plot}.quiet_margin
+let quiet_khz = {$quiet_plot}.quiet_khz
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let worst = quiet_margin
+if boost_margin < quiet_margin
+  let worst = boost_margin
+end
+echo "phase_margin_quiescent_deg = $&quiet_margin"
+echo "unity_gain_quiescent_khz = $&quiet_khz"
+echo "phase_margin_boosted_deg = $&boost_margin"
+echo "unity_gain_boosted_khz = $&boost_khz"
+echo "phase_margin_deg = $&worst"
+echo "unity_gain_khz = $&quiet_khz"
 .endc
 
 .end

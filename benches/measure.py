@@ -5,7 +5,7 @@
 
 import numpy as np
 
-ARMED_VDD_V = 0.6
+ARMED_VDD_V = 0.4
 LOW_SHARE   = 0.1
 HIGH_SHARE  = 0.9
 
@@ -32,14 +32,37 @@ def read_wrdata(path, names):
 # Reset releases
 # ----------------------------------------------------------------------------
 
-def release_indices(vdd, por_n):
-    """Samples where POR_N rises through VDD/2 while VDD is above 0.6 V.
+def high_indices(vdd, signal):
+    """Samples where a logic signal rises through VDD/2 while VDD is armed.
 
-    A POR_N that is already high when VDD first passes 0.6 V counts as a
-    release at that sample."""
-    released = (por_n > vdd / 2) & (vdd > ARMED_VDD_V)
-    previous = np.concatenate(([False], released[:-1]))
-    return np.flatnonzero(released & ~previous)
+    The count arms above ARMED_VDD_V, and a signal that is already high when
+    VDD first passes that level counts as a rise at that sample."""
+    high = (signal > vdd / 2) & (vdd > ARMED_VDD_V)
+    previous = np.concatenate(([False], high[:-1]))
+    return np.flatnonzero(high & ~previous)
+
+
+def release_indices(vdd, por_n):
+    """Samples where POR_N is released, as counted by high_indices."""
+    return high_indices(vdd, por_n)
+
+
+def first_high_us(time, vdd, signal):
+    """Time in us of the first rise of a logic signal, None if it never rises."""
+    indices = high_indices(vdd, signal)
+    if len(indices) == 0:
+        return None
+    return time[indices[0]] * 1e6
+
+
+def value_at_supply(vdd, values, level):
+    """A waveform's value where VDD first rises through level, interpolated."""
+    crossing = np.flatnonzero((vdd[:-1] < level) & (vdd[1:] >= level))
+    if len(crossing) == 0:
+        raise ValueError(f"VDD never rises through {level} V")
+    index = crossing[0]
+    share = (level - vdd[index]) / (vdd[index + 1] - vdd[index])
+    return values[index] + share * (values[index + 1] - values[index])
 
 
 def releases(time, vdd, vref, por_n):

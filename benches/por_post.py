@@ -11,7 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import read_wrdata, release_indices
+from measure import read_wrdata, release_indices, value_at_supply
+
+FLOOR_VDD_V = 0.99
 
 
 def assert_vdd(vdd, por_n, start):
@@ -44,6 +46,8 @@ def main():
     _, waves = read_wrdata(run_dir / "por.dat", ["vdd", "vref", "por_n"])
     for name, value in thresholds(waves["vdd"], waves["por_n"]).items():
         print(f"{name} = {value:.6g}")
+    vref = value_at_supply(waves["vdd"], waves["vref"], FLOOR_VDD_V)
+    print(f"vref_at_0v99_v = {vref:.6g}")
     return 0
 
 

@@ -39,22 +39,6 @@ let points = length(seconds)
 let final = v(vref)[points - 1]
 echo "vref_v = $&final"
 
-* READY rising through VDD/2
-let half = v(ready) - v(vdd) / 2
-let ready_at = -1
-let k = 1
-while k < points
-  if half[k - 1] < 0 and half[k] >= 0 and ready_at < 0
-    let ready_at = 1e6 * seconds[k]
-  end
-  let k = k + 1
-end
-if ready_at < 0
-  echo "error: READY never rises"
-else
-  echo "ready_us = $&ready_at"
-end
-
 * last time VREF is outside 6 mV of its final value
 * The relational operator is written gt because a bare > in a let line is
 * taken as output redirection.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import read_wrdata, releases
+from measure import first_high_us, read_wrdata, releases
 
 
 def main():
@@ -19,6 +19,15 @@ def main():
     print(f"releases = {figures['releases']}")
     if figures["releases"] > 0:
         print(f"release_v = {figures['release_vdd_v']:.6g}")
+        print(f"vref_at_release_v = {figures['vref_at_release_v']:.6g}")
+    else:
+        print("error: POR_N is never released, so there is no release figure")
+
+    ready_us = first_high_us(time, waves["vdd"], waves["ready"])
+    if ready_us is None:
+        print("error: READY never rises")
+    else:
+        print(f"ready_us = {ready_us:.6g}")
     return 0
 
 

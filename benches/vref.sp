@@ -8,7 +8,8 @@ vref: reference voltage from 0 to 70 C, loaded by the reset
 * Supply
 * ----------------------------------------------------------------------------
 
-vsupply supply 0 {vdd}
+* 2 us ramp from zero, as the supply rises in use
+vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 10
 
 * ----------------------------------------------------------------------------
@@ -30,51 +31,33 @@ xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   a
 * Measurement
 * ----------------------------------------------------------------------------
 
-* Without these hints the operating point can land where the res_xhigh_po
-* divider in the reset sits at thousands of volts, or, at 1.8 V with mismatch,
-* fail to converge.
-.nodeset v(vref)=0.6 v(ibias)=0.5 v(xbandgap.gate)={vdd-0.55} v(xpor.tap)={0.595*vdd}
-.nodeset v(xbandgap.branch_a)=0.6 v(xbandgap.branch_b)=0.6 v(xbandgap.emitter_b)=0.55
-.nodeset v(xbandgap.tail)=0.1 v(xbandgap.mirror)={vdd-0.56} v(xbandgap.bias_n)=0.54
-* The replica window of the ready flag, about 0.98 and 1.11 of VREF.
-.nodeset v(xbandgap.limit_low)=0.587 v(xbandgap.limit_high)=0.665
-* The divider nodes of the reset, as released (tap at 25/42 of VDD).
-.nodeset v(xpor.upper1)={vdd} v(xpor.upper2)={vdd*37/42} v(xpor.upper3)={vdd*32/42}
-.nodeset v(xpor.upper4)={vdd*27/42} v(xpor.lower1)={vdd*20/42} v(xpor.lower2)={vdd*15/42}
-.nodeset v(xpor.lower3)={vdd*10/42} v(xpor.lower4)={vdd*5/42}
-
 .control
 set num_threads=1
 save v(vref) v(ready) v(vdd) i(vsupply)
 
-* Each temperature is a separate .op, so the node hints apply at every step.
-* A .dc temp sweep starts each step from the last one and slides into the
-* false divider point between 5 and 20 C at 1.8 V. The res_xhigh_po
-* temperature coefficient is lost either way.
+* Each temperature reaches its operating point the way the circuit does, by a
+* supply ramp from zero in a short transient, with no node hints. A fresh .op
+* from hints could land where a res_xhigh_po sits at hundreds of volts, and a
+* DC sweep of the supply stalled in gmin stepping near zero. A run that does
+* not settle, or ends outside the current window, is an error.
 let vref_at = vector(15)
 let supply_ua = vector(15)
+let drift_mv = vector(15)
 let ready_low = 0
 let step = 0
 while step < 15
   let celsius = 5 * step
   option temp = $&celsius
-  op
-  let supply = -1e6 * i(vsupply)
-
-  * retry a false point
-  * The res_xhigh_po voltage coefficient turns the resistance negative beyond a
-  * few hundred volts, so Newton from the hints can settle at kilovolts. Such a
-  * point is solved again by gmin stepping alone, and it is still an error if
-  * the retry lands outside the current window.
-  if supply lt 0.2 or supply gt 10
-    destroy all
-    option noopiter
-    op
-    let supply = -1e6 * i(vsupply)
-  end
-  let vref_at[step] = v(vref)
-  let supply_ua[step] = supply
-  if v(ready) < 0.9 * v(vdd)
+  tran 20n 16u uic
+  meas tran vref_end avg v(vref) from=15u to=16u
+  meas tran vref_before avg v(vref) from=13u to=14u
+  meas tran supply_end avg i(vsupply) from=15u to=16u
+  meas tran ready_end avg v(ready) from=15u to=16u
+  meas tran vdd_end avg v(vdd) from=15u to=16u
+  let vref_at[step] = vref_end
+  let drift_mv[step] = 1000 * abs(vref_end - vref_before)
+  let supply_ua[step] = -1e6 * supply_end
+  if ready_end < 0.9 * vdd_end
     let ready_low = 1
   end
   destroy all
@@ -86,8 +69,12 @@ if vecmin(supply_ua) < 0.2 or vecmax(supply_ua) > 10
   echo "error: supply current outside 0.2 to 10 uA, false operating point"
   quit
 end
+if vecmax(drift_mv) > 1
+  echo "error: VREF still moves by more than 1 mV at the end of a run"
+  quit
+end
 if ready_low > 0
-  echo "error: READY low during the sweep"
+  echo "error: READY low at the end of a run"
   quit
 end
 

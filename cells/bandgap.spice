@@ -21,7 +21,7 @@ xdegen_tail    vdd       degen_tail vdd  sky130_fd_pr__res_xhigh_po w=0.69 l=158
 * core sources, 120 nA each
 xsource_a   branch_a  gate degen_a    vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
 xsource_b   branch_b  gate degen_b    vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
-xsource_ref vref      gate degen_ref  vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
+xsource_ref vcore     gate degen_ref  vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.6 ps=56.6
 
 * bias outputs, IBIAS 50 nA, bias_n 24 nA
 xsource_bias    ibias     gate degen_bias vdd sky130_fd_pr__pfet_01v8_lvt w=5.83 l=4 ad=1.69 as=1.69 pd=12.2 ps=12.2
@@ -46,7 +46,15 @@ xq2_8 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 xr1_a  branch_a vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=1433.07
 xr1_b  branch_b vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=1433.07
 xr0    branch_b emitter_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=275.1
-xr2    vref     vss       vss sky130_fd_pr__res_xhigh_po w=0.69 l=1578.94
+xr2    vcore    vss       vss sky130_fd_pr__res_xhigh_po w=0.69 l=1578.94
+
+* output filter, 2 Mohm and 0.1 pF
+* The drain junction of the output source couples VDD into the R2 node at
+* about -19 dB at 1 MHz. The filter takes it below -20 dB at every corner and
+* keeps the reset comparator's kick off the core node. It carries no DC
+* current, so it adds no error, and its 0.2 us is small beside R2's.
+xfilter_res vcore vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
+xfilter_cap vref  vss      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * ----------------------------------------------------------------------------
 * OTA
@@ -77,15 +85,15 @@ xload_out     gate   mirror       degen_out    vdd sky130_fd_pr__pfet_01v8_lvt w
 * Start-up
 * ----------------------------------------------------------------------------
 
-* VREF sense, weak high while VREF is below about 0.4 V, 5 nA at 1.5 V after start
+* VREF sense, weak high while the R2 node is below about 0.5 V, 55 nA once started
 * The pull-ups are gated by IBIAS, so they are strong at zero current and
-* weak once the core runs. The capacitor holds weak at VDD on a fast ramp.
+* weaker once the core runs. The capacitor holds weak at VDD on a fast ramp.
 xkick_pull1 weak_1 ibias vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick_pull2 weak   ibias weak_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkick_sense weak   vref  vss    vss sky130_fd_pr__nfet_01v8     w=1    l=1  ad=0.29  as=0.29  pd=2.58 ps=2.58
+xkick_sense weak   vcore vss    vss sky130_fd_pr__nfet_01v8     w=1    l=1  ad=0.29  as=0.29  pd=2.58 ps=2.58
 xkick_cap   vdd    weak  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* kick, two inverters
+* kick, two inverters, 0 nA once settled
 * The first trips low, so kick is high from the lowest supply at which weak
 * follows VDD.
 xkick_bp kick_b weak   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -93,20 +101,25 @@ xkick_bn kick_b weak   vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29 
 xkick_p  kick   kick_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xkick_n  kick   kick_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate pull-down, about 1 uA at 1.5 V
+* gate pull-down, about 1.5 uA at 1.5 V while the kick is high, 0 nA after
 * Low-threshold NMOS, so it conducts from a supply of about 0.6 V. The
 * resistor limits the current at high supply.
 xstart     gate    kick start_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstart_res start_s vss  vss     sky130_fd_pr__res_xhigh_po w=0.35 l=67.8
 
-* gate clamp while the kick is high
-* A diode-connected PMOS holds the gate near its working level against the
-* pull-down, so the sources cannot run far above their working current while
-* VREF, which lags by about a microsecond, catches up.
-xclamp_switch clamp_s kick_b vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclamp        gate    gate   clamp_s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8   ad=5.8  as=5.8  pd=40.6 ps=40.6
+* gate clamp while the kick is high, 0 nA after
+* A diode-connected PMOS of the sources' length holds the gate near its
+* working level against the pull-down, so the sources cannot run far above
+* their working current while VREF, which lags by about a microsecond,
+* catches up. A transmission gate keeps its capacitance off the gate once the
+* kick ends, which leaves the loop's crossing 20% higher than a clamp hung on
+* the gate. Its switch is 1 um long, because a shorter low-threshold switch
+* leaked about 20 nA at ff_hot and pulled VREF 40 mV low.
+xclamp   clamp clamp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8  as=5.8  pd=40.6 ps=40.6
+xclamp_p gate  kick_b clamp vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_n gate  kick   clamp vss sky130_fd_pr__nfet_01v8_lvt w=2  l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* branch precharge, equal currents into Q1 and into the Q2 array
+* branch precharge, equal currents into Q1 and into the Q2 array, 0 nA after the kick
 * The Q2 array takes the same current as Q1, so its emitter sits one
 * Vt*ln(8) lower, which R0 makes up at the working current. Both OTA inputs
 * then reach their working level together, and the OTA is not driven the
@@ -127,19 +140,21 @@ xtimer_source timer mirror      degen_timer vdd sky130_fd_pr__pfet_01v8_lvt w=1.
 xtimer_reset  timer kick        vss         vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtimer_cap    vss   timer       vss         vss sky130_fd_pr__nfet_01v8     w=4    l=4 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
-* boost end, trips low on the timer
+* boost end, trips low on the timer, 0 nA once settled
 xboost_p boost_on timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
 xboost_n boost_on timer vss vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* supply check, high once VDD is a PMOS threshold above VREF
+* supply check, high once VDD is a PMOS threshold above IBIAS, 9 nA
 * The reset comparator and the core both need about that headroom, so READY
 * waits for it on a slow ramp even after the timer has run out. The sink is a
 * fifth of bias_n, and the kick holds the node low while the core starts.
-xsupply_sense supply_ok vref   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* Its gate is on IBIAS, not VREF, because a PMOS gate on VREF coupled the
+* supply into it and cost 6 dB of rejection at 1 MHz.
+xsupply_sense supply_ok ibias  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xsupply_sink  supply_ok bias_n vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsupply_reset supply_ok kick   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* READY, timer run out and supply high
+* READY, timer run out and supply high, 0 nA once settled
 * A low input turns its PMOS fully on, so ready_b sits at VDD and READY at
 * zero from the lowest supply at which any device conducts. The capacitors
 * hold both there on a fast ramp.
@@ -159,7 +174,8 @@ xready_low ready   vss       sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 cw_gate     gate     vss 5f
 cw_branch_a branch_a vss 2f
 cw_branch_b branch_b vss 2f
-cw_vref     vref     vss 2f
+cw_vcore    vcore    vss 2f
+cw_vref     vref     vss 1f
 cw_mirror   mirror   vss 1f
 cw_tail     tail     vss 1f
 cw_weak     weak     vss 1f

@@ -95,8 +95,16 @@ xnand_pready  release_b  READY      VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.4
 * driver
 * Low-threshold NMOS against a standard PMOS, so POR_N is held low even while
 * VDD is below the logic thresholds.
-xout_n        POR_N      release_b  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xout_n        POR_N      release_b  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.35  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xout_p        POR_N      release_b  VDD  VDD  sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ramp holds
+* On a fast ramp below about 0.4 V every device is in weak inversion and the
+* boost delay draws on release_b, so release_b lagged VDD and POR_N rose to
+* half of VDD (ref_startup, 1 us ramp). The capacitors hold release_b at VDD
+* and POR_N at zero until the transistors take over.
+xrelease_hold VDD        release_b       sky130_fd_pr__cap_mim_m3_1  w=6     l=6
+xpor_n_hold   POR_N      VSS             sky130_fd_pr__cap_mim_m3_1  w=4     l=4
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import full_swing_edges, read_wrdata, releases
+from measure import first_high_us, full_swing_edges, read_wrdata, releases, value_at_supply
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -46,12 +46,21 @@ def test_output_high_from_the_start_counts_at_the_arming_supply():
     time, vdd = ramp()
     figures = releases(time, vdd, vdd * 0.4, vdd.copy())
     assert figures["releases"] == 1
-    assert figures["release_vdd_v"] == pytest.approx(0.6, abs=0.002)
+    assert figures["release_vdd_v"] == pytest.approx(0.4, abs=0.002)
+
+
+def test_half_level_above_arming_supply_counts():
+    time, vdd = ramp()
+    por_n = np.where((vdd > 0.45) & (vdd < 0.55), 0.6 * vdd, 0.0)
+    por_n = np.where(vdd >= 1.1, vdd, por_n)
+    figures = releases(time, vdd, vdd * 0.4, por_n)
+    assert figures["releases"] == 2
+    assert figures["release_vdd_v"] == pytest.approx(0.45, abs=0.002)
 
 
 def test_glitch_below_arming_supply_is_ignored():
     time, vdd = ramp()
-    por_n = np.where((vdd > 0.2) & (vdd < 0.4), vdd, 0.0)
+    por_n = np.where((vdd > 0.2) & (vdd < 0.38), vdd, 0.0)
     por_n = np.where(vdd >= 1.1, vdd, por_n)
     figures = releases(time, vdd, vdd * 0.4, por_n)
     assert figures["releases"] == 1
@@ -63,13 +72,52 @@ def test_double_release_reports_the_earlier(first, second):
     time = np.linspace(0, 10e-6, 10001)
     vdd = np.full_like(time, 1.5)
     vdd[time < 2e-6] = first
-    vdd[(time >= 2e-6) & (time < 4e-6)] = 0.5
+    vdd[(time >= 2e-6) & (time < 4e-6)] = 0.3
     vdd[(time >= 4e-6) & (time < 6e-6)] = second
     por_n = vdd.copy()
     figures = releases(time, vdd, vdd * 0.4, por_n)
     assert figures["releases"] == 2
     assert figures["release_vdd_v"] == pytest.approx(first)
     assert figures["release_us"] == pytest.approx(0.0)
+
+
+# ----------------------------------------------------------------------------
+# First rise and level crossing
+# ----------------------------------------------------------------------------
+
+def test_ready_rising_on_a_ramp():
+    time, vdd = ramp()
+    ready = np.where(time >= 3e-6, vdd, 0.0)
+    assert first_high_us(time, vdd, ready) == pytest.approx(3.0, abs=0.002)
+
+
+def test_ready_high_from_the_start_counts_at_the_arming_supply():
+    time, vdd = ramp()
+    assert first_high_us(time, vdd, vdd.copy()) == pytest.approx(0.4 / 1.5 * 10, abs=0.002)
+
+
+def test_ready_that_never_rises_gives_none():
+    time, vdd = ramp()
+    assert first_high_us(time, vdd, 0.3 * vdd) is None
+
+
+def test_value_at_supply_interpolates_the_first_rise():
+    vdd = np.array([0.0, 0.5, 1.0, 1.5, 0.5, 1.5])
+    vref = np.array([0.0, 0.1, 0.5, 0.6, 0.2, 0.9])
+    assert value_at_supply(vdd, vref, 0.99) == pytest.approx(0.492)
+
+
+@pytest.mark.parametrize("first, second", [(0.58, 0.61), (0.61, 0.58)])
+def test_value_at_supply_takes_the_earlier_crossing(first, second):
+    vdd = np.array([0.0, 1.2, 0.0, 1.2])
+    vref = np.array([first, first, second, second])
+    assert value_at_supply(vdd, vref, 0.99) == pytest.approx(first)
+
+
+def test_supply_that_never_reaches_the_level_fails():
+    vdd = np.linspace(0, 0.9, 10)
+    with pytest.raises(ValueError):
+        value_at_supply(vdd, vdd, 0.99)
 
 
 # ----------------------------------------------------------------------------

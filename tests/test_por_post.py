@@ -76,6 +76,7 @@ def test_main_reads_the_case_file(monkeypatch, capsys, tmp_path):
     assert int(printed["releases"]) == 2
     assert float(printed["release_v"]) == pytest.approx(1.08, abs=0.006)
     assert float(printed["hysteresis_mv"]) == pytest.approx(70, abs=6)
+    assert float(printed["vref_at_0v99_v"]) == pytest.approx(0.6, abs=0.001)
 
 
 def test_missing_file_fails(monkeypatch, tmp_path):
