@@ -138,7 +138,7 @@ xpre_b emitter_b kick_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122
 xdegen_timer  vdd   degen_timer vdd         sky130_fd_pr__res_xhigh_po w=0.69 l=1052.44
 xtimer_source timer mirror      degen_timer vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtimer_reset  timer kick        vss         vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtimer_cap    vss   timer       vss         vss sky130_fd_pr__nfet_01v8     w=4    l=4 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xtimer_cap    vss   timer       vss         vss sky130_fd_pr__nfet_01v8     w=5    l=4 ad=1.45  as=1.45  pd=10.6 ps=10.6
 
 * boost end, trips low on the timer, 0 nA once settled
 xboost_p boost_on timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42
