@@ -72,19 +72,18 @@ schematic, run with ``signoff sim`` or a small deck of one block.
 3.1 Supply rejection at 1 MHz below 20 dB (reference, every corner)
    VREF had only its wire load against R2 of about 4.6 Mohm, so supply
    coupling through the output source reached VREF unfiltered (13.4, 14.9 and
-   10.4 dB at tt, ss_cold and ff_hot). Fixed: a 20 x 20 um MIM capacitor on
-   VREF, about 0.8 pF.
+   10.4 dB at tt, ss_cold and ff_hot). Fixed first by a 20 x 20 um MIM
+   capacitor on VREF, about 0.8 pF, which was later removed because it held
+   the start-up back (3.8). The present fix is in 3.14.
 
 3.2 VREF oscillated after a supply ramp (ref_startup, tt)
    With VDD steady at 1.5 V, VREF swung between about 0.15 and 1.1 V and the
    reset released two to six times, although the loop bench showed 59 degrees
    of small-signal margin. The start-up branch pulled the source gates low, so
-   VREF rose within a microsecond while branch_a, which carries the 7 pF lead
-   capacitor, lagged near 0.17 V. The amplifier then saw branch_b above
-   branch_a and shut the core off, VREF fell and the start-up fired again.
-   Fixed: the start-up now injects current into branch_a and still senses
-   VREF. At tt every ramp from 1 to 100 us gives one release and VREF within
-   1.7% of 0.6 V. ss_cold and ff_hot still miss rows (3.5).
+   VREF rose within a microsecond while branch_a, which carried a 7 pF lead
+   capacitor, lagged near 0.17 V. Fixed at the time by injecting into
+   branch_a. The lead capacitor and that injector are gone in the present
+   design (3.8).
 
 3.3 Settling time read wrong (ref_startup)
    A bare ``>`` in a ``let`` line of the deck redirected output to a file
@@ -92,25 +91,105 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    wrong. Fixed: the comparison is written ``gt``.
 
 3.4 False operating points of res_xhigh_po (vref, 1.8 V, mismatch samples)
-   Some samples at 1.8 V converge to a point where a res_xhigh_po sits at
-   kilovolts, in the reset's divider or in R2, R0 and the replica window, where
-   the model's voltage coefficient makes the resistance negative. Nodesets and
-   a retry with ``noopiter`` made 1.2 V converge in every sample, but at 1.8 V
-   9 of 30 samples still fail, and which ones changes between invocations. The
-   deck reports such a run as an error and prints no figure. Not fixed.
+   Some samples converged to a point where a res_xhigh_po sat at kilovolts,
+   in the reset's divider or in R2, R0 and the replica window. Nodesets and a
+   retry with ``noopiter`` left 53 of 180 runs without a figure. A DC sweep
+   of the supply from zero at each temperature was tried next and stalled in
+   gmin stepping near zero, about 4 minutes a run, and still ended outside
+   the current window. Fixed: each temperature is reached by a 2 us supply
+   ramp from zero in a 16 us transient with no node hints, and a run that
+   ends outside 0.2 to 10 uA, with VREF still moving by more than 1 mV, or
+   with READY low is an error.
 
 3.5 READY and start-up at the corners (ref_startup, ss_cold and ff_hot)
-   At ss_cold a 1 us ramp leaves VREF at 0.734 V at the end of the run, and a
-   10 us ramp gives two releases, the first at 0.60 V. At ff_hot READY crosses
-   VDD/2 in the first nanosecond of the ramp, while the logic is undefined, and
-   a 3 us ramp gives two releases, the first at 0.948 V. READY checks VREF
-   against a replica window of 0.977 to 1.108 times VREF but has no separate
-   check of the core current. Not fixed.
+   READY checked VREF against a replica window of the same source current,
+   which agrees at any current, and its NAND had pfet_01v8 pull-ups that are
+   undriven below about 1 V. Fixed by the present ready flag (3.13).
 
-3.6 Quiescent current above its share (iq, tt)
-   The bandgap and reset draw about 1.0 uA at 1.5 V against 0.95 uA of
-   budget, and the iq bench gave 1.060 uA for reference, limiter and reset,
-   inside the 1.2 uA limit. Not reduced.
+3.6 Quiescent current (iq, tt)
+   The iq bench gave 1.060 uA with the replica window. With the window gone
+   and the start-up pull-ups, the supply check and the boost added, it gives
+   1.068 uA, inside the 1.2 uA limit. The kick pull-ups take 55 nA and the
+   supply check 9 nA once started.
+
+3.7 Reference dead below 1.1 V (por, every corner)
+   The kick pull-ups and the injector were pfet_01v8 and conducted only above
+   about 1.1 V. Fixed: the start-up is built on low-threshold devices and
+   starts the core from about 0.4 to 0.6 V of supply. VREF when VDD first
+   passes 0.99 V on the slow sweep is 0.6013, 0.6030 and 0.5969 V at tt,
+   ss_cold and ff_hot.
+
+3.8 Overshoot from a free pull on the gate (ref_startup 1 us ramp, tt)
+   With the lead and filter capacitors gone, a low-threshold NMOS pulled the
+   source gates down until VREF passed the kick threshold. VREF lags the core
+   current by about a microsecond through R2, so the gate ran far past its
+   working point and VREF overshot to 1.0 to 1.4 V, and at ff_hot the kick
+   fired again and again. Fixed in part: a diode-connected PMOS of the
+   sources' length clamps the gate while the kick is high (3.15).
+
+3.9 Clamp level pinned near 0.65 V (ref_startup 1 us ramp, every corner)
+   An NMOS switch between the clamp and the gate sat at a source voltage near
+   VDD, and its body effect set the gate at about 0.65 V below VDD at every
+   corner instead of the clamp. Fixed: a transmission gate with a PMOS half
+   at the clamp's side.
+
+3.10 VREF 40 mV low at ff_hot (ref_startup, ff_hot)
+   A 4/0.5 um low-threshold PMOS in the clamp path leaked about 20 nA at
+   70 C with its gate at VDD, which the OTA had to sink. Fixed: the switch is
+   2/1 um and the final VREF at ff_hot is 0.598 V again.
+
+3.11 OTA driven the wrong way during start-up (ref_startup 1 us ramp, tt)
+   The Q2 array behind R0 adds capacitance to branch_b, so branch_a charged
+   first and the OTA kept pulling the gate down while the current was already
+   above its working value. Precharging Q1 and each Q2 with equal currents
+   overshot the other way by the R0 drop. Fixed: one matched current into Q1
+   and one into the whole Q2 array while the kick is high.
+
+3.12 Boosted loop unstable (loop, every corner)
+   A boost of 2.5 times the OTA tail gave 12 degrees at tt and no crossing at
+   ss_cold, because the second pole at the branch nodes and the mirror does
+   not move with the OTA current. Fixed: the mirror load is 6/2 um, the input
+   pair 10/4 um, and the boost adds about 37%. The loop bench now gives 57.7,
+   52.6 and 66.9 degrees boosted and 63.5, 58.6 and 71.4 quiescent.
+
+3.13 READY at 0.67 V on the slow sweep (por, ss_cold)
+   The new timer ran out while VDD was 0.67 V and the reset comparator does
+   not work there, so POR_N released at 0.70 V. Fixed: READY also needs a
+   supply check, a low-threshold PMOS from VDD with its gate on IBIAS against
+   a fifth of bias_n. With the check on VREF instead, the release moved to
+   1.228 V at ss_cold, and a 0.42/8 um sense was too weak.
+
+3.14 Supply rejection at 1 MHz without the VREF capacitor (reference, every corner)
+   With the degeneration resistors' bodies on VDD the rejection was 11.8,
+   13.7 and 11.5 dB. The supply check's gate on VREF coupled VDD in, and
+   moving it to IBIAS gave 17.8 dB at tt and 18.6 dB at ff_hot. The rest is
+   the drain junction of the output source to its n-well. A 14/4 um output
+   source gave 19.7 dB at ss_cold and only 41 dB at DC. Fixed: a 2 Mohm and
+   0.1 pF output filter after R2, which gives 29.4, 27.9 and 29.2 dB and
+   carries no DC current.
+
+3.15 Settling on a 1 us ramp above 4 us (ref_startup, every corner)
+   settle_us is 5.3, 8.2 and 7.1 us at tt, ss_cold and ff_hot. Not fixed.
+   The clamp holds the gate 80 mV (tt), 20 mV (ss_cold) and 110 mV (ff_hot)
+   beyond its working level, because its current follows VDD and it runs in
+   moderate inversion, and the OTA then removes the error with a time
+   constant of about 1 us. Attempts, all with a 1 us ramp at the three
+   corners:
+
+   a. Free pull of the gate until VREF passes the kick threshold, with and
+      without a 2.5 times OTA boost: overshoot to 0.8 to 1.4 V and repeated
+      kicks, settle_us above 6 us.
+   b. Clamps of 8 to 80 um width and 1 to 8 um length, switched at the top,
+      at the gate or through a transmission gate, with pull-down resistors of
+      0.25 to 1 Mohm: best 4.5, 6.2 and 6.1 us before the output filter.
+   c. A pull-down current set by the precharged branch_a, and a pull-down
+      resistor returned to a diode stack below VDD, both to make the clamp
+      current independent of VDD: 4.7 to 10.7 us, no better.
+
+3.16 READY late at ss_cold (ref_startup 1 us ramp, ss_cold)
+   READY rises at 4.0, 6.2 and 3.8 us at tt, ss_cold and ff_hot, so the
+   3.2 us READY budget of the whole circuit is missed at every corner on this
+   ramp. It follows 3.15. Not fixed.
 
 4 Power-on reset
 ================
@@ -127,19 +206,31 @@ schematic, run with ``signoff sim`` or a small deck of one block.
 4.2 Double release on a fast ramp (ramp of 0.6 V/us, ff_hot, stand-ins)
    After 4.1, the tail boost turning off kicked the comparator the other way
    and POR_N fell and rose again within 4 ns. Fixed: the boost switch's gate
-   follows the released state through about 100 ns of RC.
+   follows the released state through RC.
 
 4.3 Reset against a dead reference (por, every corner)
    On the second rise of the sweep READY followed VDD while VREF was still
-   near zero, and on the first rise at ss_cold VREF stayed near zero up to
-   1.22 V, giving three releases and a release at 1.232 V. The cause is in the
-   bandgap's READY (3.5). Not fixed.
+   near zero. Fixed by the ready flag of 3.13: two releases at every corner.
 
 4.4 False release below 0.6 V (fast ramp, ss_cold, stand-ins)
-   Below about 0.6 V the comparator does not work and its output leans
-   towards released, so POR_N sits near VDD/2 when VDD passes 0.6 V. Only a
-   low READY holds it, so READY must be valid at that supply. Not fixed in the
-   bandgap.
+   Below about 0.6 V the comparator does not work and leans towards
+   released. Fixed by READY, which is low by construction there (3.13, 4.6).
+
+4.5 Chatter at release without the VREF capacitor (por, ss_cold and ff_hot)
+   Three releases, the extra one 0.1 us after the first. The tail boost
+   turned off within 100 ns, so the tail node rose and lifted VREF by up to
+   16 mV through the gate of the VREF input, which flipped the comparator
+   back. With VREF held by a fixed source the tap stepped 25 mV cleanly. A
+   smaller input pair made ss_cold worse. Fixed: the boost follows release_b
+   through about 1.5 us, and VREF reaches the reset through the bandgap's
+   output filter.
+
+4.6 POR_N at half of VDD near 0.45 V (ref_startup 1 us ramp, tt)
+   Below about 0.4 V every device is in weak inversion, and the boost delay
+   drew on release_b, so POR_N rose to 0.22 V at a VDD of 0.45 V, at the edge
+   of a release with the count armed at 0.4 V. Fixed: MIM capacitors hold
+   release_b at VDD and POR_N at zero, and the output NMOS is 2 um wide.
+   POR_N stays below 7% of VDD until READY on 1 us ramps at every corner.
 
 5 Whole circuit
 ===============
