@@ -59,11 +59,13 @@ xboost8       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  
 xboost_switch tail       boost_on   boost VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * boost switch drive
-* The boost follows release_b through about 1.5 us. VREF carries no
-* capacitor, and a faster step of the tail raised it through the gate of the
-* VREF input by up to 16 mV, which flipped the comparator back (por, ss_cold).
+* The boost follows release_b through about 6 us. The tail node moves by
+* about 80 mV when the boost changes, and its slope drives current through
+* the gate of the VREF input into the megohms behind VREF. A 100 ns step
+* lifted VREF by 16 mV and flipped the comparator back, and 3 us still moved
+* VREF by 7 to 8 mV after each release and assertion (por, every corner).
 xboost_delay  release_b  boost_on   VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=1400
-xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=12    l=12
+xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=17    l=17
 
 * ----------------------------------------------------------------------------
 * Comparator
