@@ -54,6 +54,19 @@ while step < 15
   meas tran supply_end avg i(vsupply) from=15u to=16u
   meas tran ready_end avg v(ready) from=15u to=16u
   meas tran vdd_end avg v(vdd) from=15u to=16u
+
+  * slow samples run again for 40 us
+  * At 1.8 V some samples at ss_cold and tt still moved by about 1 mV in
+  * 2 us at 16 us, so only those pay for the longer run.
+  if abs(vref_end - vref_before) gt 1m
+    destroy all
+    tran 20n 40u uic
+    meas tran vref_end avg v(vref) from=39u to=40u
+    meas tran vref_before avg v(vref) from=37u to=38u
+    meas tran supply_end avg i(vsupply) from=39u to=40u
+    meas tran ready_end avg v(ready) from=39u to=40u
+    meas tran vdd_end avg v(vdd) from=39u to=40u
+  end
   let vref_at[step] = vref_end
   let drift_mv[step] = 1000 * abs(vref_end - vref_before)
   let supply_ua[step] = -1e6 * supply_end

@@ -85,7 +85,7 @@ xload_out     gate   mirror       degen_out    vdd sky130_fd_pr__pfet_01v8_lvt w
 * Start-up
 * ----------------------------------------------------------------------------
 
-* VREF sense, weak high while the R2 node is below about 0.5 V, 55 nA once started
+* R2 node sense, weak high below about 0.5 V, 55 nA once started
 * The pull-ups are gated by IBIAS, so they are strong at zero current and
 * weaker once the core runs. The capacitor holds weak at VDD on a fast ramp.
 xkick_pull1 weak_1 ibias vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42

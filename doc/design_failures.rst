@@ -99,7 +99,16 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    the current window. Fixed: each temperature is reached by a 2 us supply
    ramp from zero in a 16 us transient with no node hints, and a run that
    ends outside 0.2 to 10 uA, with VREF still moving by more than 1 mV, or
-   with READY low is an error.
+   with READY low is an error. In that form 21 of 180 runs at 1.8 V (17 at
+   ss_cold, 4 at tt) were still moving by about 1 mV in 2 us at 16 us, so a
+   sample that moves is run again for 40 us. Of the 60 runs at 1.8 V at tt
+   and ss_cold run that way, 3 still move by 1 to 3 mV in 2 us at 40 us and
+   give no value, so vref_high and vref_low are not yet measured in full. Not
+   fixed. The first temperature of one such run (tt, 1.8 V, sample 25, 0 C)
+   ended at 0.6155 V in one invocation and at 0.5952 V in another, while a
+   single 100 us transient of the same deck settled at 0.6115 V within 12 us,
+   so that sample's start-up at 1.8 V is not repeatable and needs a look at
+   its kick and boost.
 
 3.5 READY and start-up at the corners (ref_startup, ss_cold and ff_hot)
    READY checked VREF against a replica window of the same source current,
@@ -169,7 +178,7 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    carries no DC current.
 
 3.15 Settling on a 1 us ramp above 4 us (ref_startup, every corner)
-   settle_us is 5.3, 8.2 and 7.1 us at tt, ss_cold and ff_hot. Not fixed.
+   settle_us is 5.6, 8.7 and 8.3 us at tt, ss_cold and ff_hot. Not fixed.
    The clamp holds the gate 80 mV (tt), 20 mV (ss_cold) and 110 mV (ff_hot)
    beyond its working level, because its current follows VDD and it runs in
    moderate inversion, and the OTA then removes the error with a time
@@ -187,7 +196,7 @@ schematic, run with ``signoff sim`` or a small deck of one block.
       current independent of VDD: 4.7 to 10.7 us, no better.
 
 3.16 READY late at ss_cold (ref_startup 1 us ramp, ss_cold)
-   READY rises at 4.0, 6.2 and 3.8 us at tt, ss_cold and ff_hot, so the
+   READY rises at 4.4, 6.5 and 4.4 us at tt, ss_cold and ff_hot, so the
    3.2 us READY budget of the whole circuit is missed at every corner on this
    ramp. It follows 3.15. Not fixed.
 
@@ -224,6 +233,15 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    smaller input pair made ss_cold worse. Fixed: the boost follows release_b
    through about 1.5 us, and VREF reaches the reset through the bandgap's
    output filter.
+
+4.7 VREF moved 7 to 8 mV after each release and assertion (por, every corner)
+   With the 1.5 us boost delay of 4.5, the slope of the tail node still drove
+   current through the gate of the VREF input into the megohms behind VREF,
+   so VREF left its 1% band for about 2 us after each edge of POR_N. Fixed:
+   the boost follows release_b through about 6 us. VREF now stays within
+   6 mV of its working value from 0.78, 0.93 and 0.80 V of supply at tt,
+   ss_cold and ff_hot, rising and falling, with at most 4.7, 4.7 and 5.6 mV
+   above 0.97 V.
 
 4.6 POR_N at half of VDD near 0.45 V (ref_startup 1 us ramp, tt)
    Below about 0.4 V every device is in weak inversion, and the boost delay
