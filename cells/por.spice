@@ -59,10 +59,13 @@ xboost8       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  
 xboost_switch tail       boost_on   boost VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * boost switch drive
-* The boost follows release_b through about 100 ns, so the tail current steps
-* slowly against the mirror pole and its kick cannot flip the comparator back.
-xboost_delay  release_b  boost_on   VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=175
-xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+* The boost follows release_b through about 6 us. The tail node moves by
+* about 80 mV when the boost changes, and its slope drives current through
+* the gate of the VREF input into the megohms behind VREF. A 100 ns step
+* lifted VREF by 16 mV and flipped the comparator back, and 3 us still moved
+* VREF by 7 to 8 mV after each release and assertion (por, every corner).
+xboost_delay  release_b  boost_on   VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=1400
+xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=17    l=17
 
 * ----------------------------------------------------------------------------
 * Comparator
@@ -94,8 +97,16 @@ xnand_pready  release_b  READY      VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.4
 * driver
 * Low-threshold NMOS against a standard PMOS, so POR_N is held low even while
 * VDD is below the logic thresholds.
-xout_n        POR_N      release_b  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.35  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xout_n        POR_N      release_b  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.35  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xout_p        POR_N      release_b  VDD  VDD  sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ramp holds
+* On a fast ramp below about 0.4 V every device is in weak inversion and the
+* boost delay draws on release_b, so release_b lagged VDD and POR_N rose to
+* half of VDD (ref_startup, 1 us ramp). The capacitors hold release_b at VDD
+* and POR_N at zero until the transistors take over.
+xrelease_hold VDD        release_b       sky130_fd_pr__cap_mim_m3_1  w=6     l=6
+xpor_n_hold   POR_N      VSS             sky130_fd_pr__cap_mim_m3_1  w=4     l=4
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
