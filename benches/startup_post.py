@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import full_swing_edges, read_wrdata, release_indices, releases
+from measure import first_high_us, full_swing_edges, read_wrdata, releases
 
 ACTIVITY_START = 8e-6
 ACTIVITY_STOP  = 12e-6
@@ -24,12 +24,11 @@ def main():
     figures["act_edges"] = full_swing_edges(time, waves["vdd"], waves["act"],
                                             ACTIVITY_START, ACTIVITY_STOP)
 
-    # READY is armed like the release count, so a flag already high counts
-    ready = release_indices(waves["vdd"], waves["ready"])
-    if len(ready) == 0:
+    ready_us = first_high_us(time, waves["vdd"], waves["ready"])
+    if ready_us is None:
         print("error: READY never rises")
     else:
-        figures["ready_us"] = time[ready[0]] * 1e6
+        figures["ready_us"] = ready_us
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
