@@ -13,7 +13,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist gmid test signoff results clean
+.PHONY: all startup netlist layout layout_png gmid test signoff results clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -35,6 +35,19 @@ build/digital/core_load.spice: digital/core_load.sv digital/synth.tcl digital/ne
 	mkdir -p build/digital
 	LIBERTY=$(LIBERTY) OUT_DIR=build/digital TMPDIR=/tmp yosys -q -l build/digital/synth.log -c digital/synth.tcl
 	$(PYTHON) digital/netlist.py build/digital/core_load.json $(KIT_SPICE) core_load $@
+
+# ----------------------------------------------------------------------------
+# Multiplier layout and its picture
+# ----------------------------------------------------------------------------
+
+layout: build/layout/multiplier.gds
+
+build/layout/multiplier.gds: layout/multiplier.py
+	mkdir -p build/layout
+	$(PYTHON) layout/multiplier.py $@
+
+layout_png: build/layout/multiplier.gds layout/plot.py
+	$(PYTHON) layout/plot.py build/layout/multiplier.gds doc/multiplier_layout.png
 
 # ----------------------------------------------------------------------------
 # gm/ID tables
