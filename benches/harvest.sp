@@ -16,12 +16,13 @@ xdut     rf   vout 0 multiplier
 xstorage vout 0 storage
 rload    vout 0 240k
 
-* The output and the inner nodes start near their settled values, because
-* the 240 kohm and 20 pF take about 5 us to settle from zero.
-.ic v(vout)=1.87 v(xdut.out_1)=0.65 v(xdut.out_2)=1.26
-+ v(xdut.ngate_1)=0.37 v(xdut.ngate_2)=1.37 v(xdut.ngate_3)=1.33
-+ v(xdut.pgate_1)=0.36 v(xdut.pgate_2)=0.8 v(xdut.pgate_3)=1.2
-+ v(xdut.pump_1)=0.3 v(xdut.pump_2)=0.8 v(xdut.pump_3)=1.15
+* The output and the inner nodes start at their averages from 13.9 to 14 us
+* of a 14 us run of this deck at tt on the extracted core, because the
+* output settles with a time constant of about 3 us.
+.ic v(vout)=1.91 v(xdut.out_1)=0.66 v(xdut.out_2)=1.29
++ v(xdut.ngate_1)=0.41 v(xdut.ngate_2)=1.15 v(xdut.ngate_3)=1.83
++ v(xdut.pgate_1)=0.37 v(xdut.pgate_2)=1.0 v(xdut.pgate_3)=1.62
++ v(xdut.pump_1)=0.37 v(xdut.pump_2)=1.0 v(xdut.pump_3)=1.61
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -36,7 +37,7 @@ tran 20p 5u 0 20p uic
 let p_avail = 1e-3 * 10^(-13 / 10)
 let p_load = v(vout) * v(vout) / 240k
 let p_input = (v(xsource.open) - v(xsource.input)) / 50 * v(xsource.input)
-let p_coil = (v(xsource.coil) - v(rf)) * (v(xsource.coil) - v(rf)) / 28.3
+let p_coil = (v(xsource.coil) - v(rf)) * (v(xsource.coil) - v(rf)) / 20.2
 meas tran out_early avg v(vout) from=4.8u to=4.9u
 meas tran out_late avg v(vout) from=4.9u to=5u
 meas tran load_w avg p_load from=4.9u to=5u

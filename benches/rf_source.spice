@@ -17,14 +17,16 @@ rsource open  input 50
 * L-match
 * ----------------------------------------------------------------------------
 
-* The match was designed once at tt and -13 dBm and is held fixed. The
-* multiplier, driven by a 0.6 V sine into 240 kohm and 20 pF, showed
-* 14.6 kohm in parallel with 68 fF at 900 MHz (fundamental fit over ten
-* periods). A grid search over L and C for the most power into that load,
-* with the inductor's series resistance omega L / 30 included, gave the
-* values below.
-lmatch  input coil   150n
-rcoil   coil  RF     28.3
-cmatch  RF    VSS    0.138p
+* The match was fitted once on the extracted multiplier at tt and -13 dBm,
+* into 240 kohm and 20 pF, and is held fixed at every corner and power. Over
+* the last 100 ns of a 6 us harvest run, the core drew its real power like
+* 7.5 kohm and its reactive current like 105 fF at its rms input voltage
+* (parallel equivalent, input sampled through a 0 V source). A grid search over
+* L and C for the most power into that load, with the inductor's series
+* resistance omega L / 30 included, gave the values below; the fit was
+* repeated on the run with those values until L and C moved by under 1%.
+lmatch  input coil   107.3n
+rcoil   coil  RF     20.2
+cmatch  RF    VSS    0.182p
 
 .ends rf_source

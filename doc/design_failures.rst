@@ -8,8 +8,9 @@ nerith design failures
 =========================
 
 Each note gives the bench and corner where the failure showed, its cause and
-the fix, or says plainly that it is not fixed yet. All figures are from the
-schematic, run with ``signoff sim`` or a small deck of one block.
+the fix, or says plainly that it is not fixed yet. Figures are from the
+schematic, run with ``signoff sim`` or a small deck of one block, unless a note
+says they are from the extracted core.
 
 1 Multiplier
 ============
@@ -22,11 +23,24 @@ schematic, run with ``signoff sim`` or a small deck of one block.
 
 1.2 Input resistance far above its target (harvest, tt)
    A fundamental fit at a 0.6 V drive gave 14.6 kohm in parallel with 68 fF,
-   against the 1.5 to 2.5 kohm of the budget. The 8 um rectifier pairs with
-   threshold generators of a few nA draw little power per volt of drive. Not
-   fixed. The L-match was designed for the measured input instead (150 nH,
-   0.138 pF), and its coil takes about 20% of the available power, at the edge
-   of the matching budget.
+   against the 1.5 to 2.5 kohm of the budget. At the harvest operating point
+   the schematic drew its power like 8.0 kohm. Three changes were measured on
+   the schematic at tt, each with the match refitted to its own input
+   (harvest deck extended to 6 us, input sampled through a 0 V source):
+
+   - 16 um rectifiers with 250 um feeds (four times the generator current):
+     6.3 kohm, 42.8% conversion, 30.5% efficiency against 33.4% for the
+     drawn sizes.
+   - 250 um feeds alone: 6.9 kohm and 46.3% conversion against 48.8%.
+   - 12 um rectifiers, 2 um generators and 15 um pumps: 7.2 kohm and 34.5%
+     efficiency, against 34.0% for 8 um rectifiers with the same pumps; 6 um
+     rectifiers gave 32.4%.
+
+   Wider devices and more generator current lower the input resistance a
+   little but lose more in conversion than the coil gains. The 15 um pump
+   was taken (7.1 kohm, 34.0%). Not fixed. The extracted core draws its power
+   like 7.5 kohm in parallel with 105 fF, and the coil of the refitted match
+   takes about 25% of the available power at tt, above the 20% of the budget.
 
 1.3 Settled output above the device rating (harvest, every corner run)
    Into 240 kohm at -13 dBm the output settles near 1.87 V, above the 1.8 V
@@ -37,6 +51,24 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    From an initial condition of 1.37 V the output still rose 12 mV in 100 ns,
    and the deck printed its not-settled error rather than a figure. Fixed: a
    5 us run from an initial condition nearer the settled level.
+
+1.5 MIM spacing in the first drawing (signoff drc)
+   The top-plate landings sat 1.3 um below their bottom plates and the two
+   gate hold capacitors 1.3 um apart, so KLayout gave capm.2b (1.2 um from a
+   bottom plate to other metal 3) and Magic gave capm.11 (1.34 um from capm
+   to unrelated metal 3). Fixed: the landings are 2 um below the plates and
+   the capacitors 1.8 um apart.
+
+1.6 Resistor implants too close (signoff drc)
+   With 1000 um feeds the two serpentines of a stage were 0.48 um apart at
+   their URPM edges, where urpm.2 asks 0.84 um. Fixed: the second serpentine
+   moved 0.5 um.
+
+1.7 Extracted core on the old match (harvest, tt, extracted)
+   With the match refitted on the schematic (104 nH, 0.224 pF) the extracted core
+   gave 22.4% with 22.4% reflected. Its input capacitance is 105 fF rather
+   than 71 fF, mostly the RF line and its overlap of the pump capacitors.
+   Fixed: the match was refitted on the extracted core (107.3 nH, 0.182 pF).
 
 2 Limiter
 =========
