@@ -67,8 +67,7 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.stubs = []   # (x, y, net, kind): a pin that a met3 stub joins to the channel
-        self.pins = {}
+        self.stubs = []   # (x, y, net) of every pin that a met3 stub joins to the channel
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -118,9 +117,9 @@ class Drawing:
     def mos(self, x0, y0, kind, fingers, width, nets):
         """Draw a MOS with its lower left diffusion corner at (x0, y0).
 
-        nets = (outer, centre, gate): the outer strips and the strips between
-        them are joined by their own met2 bus, so the centre terminal sits
-        between two outer ones. Returns the diffusion box and the gate bar.
+        The nets are given as (outer, centre, gate). Even strips, the outer
+        ones among them, share one met2 bus and odd strips another, so the
+        centre terminal always lies between two outer ones.
         """
         pitch = GATE_L + SD
         length = fingers * GATE_L + (fingers + 1) * SD
@@ -274,7 +273,7 @@ class Drawing:
     # MIM capacitor, capm on met3, top plate to met4
     # ------------------------------------------------------------------------
 
-    def mim(self, x0, y0, side, top_net, bottom_net, top_stub_x=None, bottom_stub_x=None, rf=False):
+    def mim(self, x0, y0, side, top_net, bottom_net, top_stub_x=None, bottom_stub_x=None):
         x1, y1 = x0 + side, y0 + side
         self.rect("capm", x0, y0, x1, y1)
         self.rect("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
@@ -307,7 +306,7 @@ class Drawing:
         placed = {}
         for net, pins in sorted(nets.items(), key=lambda item: min(p[0] for p in item[1])):
             span = (min(p[0] for p in pins) - 0.2, max(p[0] for p in pins) + 0.2)
-            for index, (ty, used) in enumerate(tracks):
+            for ty, used in tracks:
                 if all(span[0] > u1 + 0.4 or span[1] < u0 - 0.4 for u0, u1 in used):
                     used.append(span)
                     placed[net] = ty
