@@ -13,7 +13,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist layout layout_png gmid test signoff results clean
+.PHONY: all startup netlist layout layout_png match gmid test signoff results clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -48,6 +48,11 @@ build/layout/multiplier.gds: layout/multiplier.py
 
 layout_png: build/layout/multiplier.gds layout/plot.py
 	$(PYTHON) layout/plot.py build/layout/multiplier.gds doc/multiplier_layout.png
+
+# L-match fit on the extracted core at tt, from the committed values
+match: build/layout/multiplier.gds
+	signoff extract signoff/multiplier.toml multiplier
+	$(PYTHON) model/match.py build/extracted/multiplier.spice
 
 # ----------------------------------------------------------------------------
 # gm/ID tables

@@ -76,7 +76,10 @@ resistance that draws its real power and the capacitance that draws its
 reactive current at its rms input voltage, over the last 100 ns of a harvest
 run. A grid search over L and C then gave the most power into that load, and
 the fit was repeated on the run with the new values until they moved by under
-1%. The table gives the result.
+1%. ``make match`` (``model/match.py``) repeats this fit from the committed
+values on the current extraction. Its last run gave 7.57 kohm in parallel
+with 105.0 fF, and 107.9 nH with 0.181 pF, within 1% of the committed values,
+so they were kept. The table gives the committed result.
 
 .. list-table::
    :header-rows: 1
