@@ -44,13 +44,17 @@ says they are from the extracted core.
 
 1.3 Settled output above the device rating (harvest, every corner run)
    Into 240 kohm at -13 dBm the output settles near 1.87 V, above the 1.8 V
-   rating of the core devices. Not fixed. In the whole circuit the limiter
-   holds VDD lower.
+   rating of the core devices. The extracted core with the refitted match
+   settles at 1.910 V (tt), 1.969 V (ss_cold) and 1.794 V (ff_hot). Not
+   fixed. In the whole circuit the limiter holds VDD lower.
 
 1.4 Harvest not settled in 1 us (harvest, tt)
    From an initial condition of 1.37 V the output still rose 12 mV in 100 ns,
    and the deck printed its not-settled error rather than a figure. Fixed: a
-   5 us run from an initial condition nearer the settled level.
+   5 us run from an initial condition nearer the settled level. On the
+   extracted core the output settles with a time constant of about 3 us, and
+   a start at 1.97 V passed the deck's 2 mV check at 1.921 V, 11 mV above the
+   1.910 V of a 14 us run. The initial condition is now the 14 us state.
 
 1.5 MIM spacing in the first drawing (signoff drc)
    The top-plate landings sat 1.3 um below their bottom plates and the two
