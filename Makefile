@@ -13,7 +13,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist layout layout_png match gmid test signoff results clean
+.PHONY: all startup netlist layout layout_png match gmid test signoff signoff_multiplier results clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -21,7 +21,7 @@ export PDK_ROOT
 
 all: startup
 
-startup: netlist
+startup: netlist layout
 	signoff sim signoff/nerith.toml startup --corner $(CORNER)
 	$(PYTHON) model/plot_startup.py $(STARTUP)/startup.dat build/startup_$(CORNER).png
 
@@ -70,8 +70,12 @@ build/gmid/nfet_01v8.csv: model/gmid.py
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/nerith.toml
+
+# sign-off of the drawn multiplier core alone
+signoff_multiplier: layout
+	signoff run signoff/multiplier.toml
 
 # README results table from the last sign-off run, named by RUN
 results:
