@@ -27,10 +27,11 @@ stage's DC node takes the two outer strips and the middle one, and the pump
 node takes the two strips between them, so each device is symmetric about its
 centre (Analysis and optimisation of remote powering for UHF RFID systems,
 Chapter II, 2.3.3). A poly bar joins the finger tops and is contacted along its
-whole length. The NMOS pair of each stage sits in a substrate ring at the
-kit's smallest diffusion-to-tap distance of 0.27 um, and the PMOS pair sits in
-an n-well ring at the same distance, tied to its own stage output, with a
-substrate ring around the well (same reference, Chapter II, 2.3.1).
+whole length. The NMOS pair of each stage sits in a substrate ring 0.27 um
+from its diffusion, the smallest spacing the kit allows between diffusion and
+a tap that does not abut it. The PMOS pair sits in an n-well ring at the same
+distance, tied to its own stage output, with a substrate ring around the well
+(same reference, Chapter II, 2.3.1).
 
 The feeds are res_xhigh_po of 0.35 um width, each a serpentine of 24 legs of
 40.95 um. The schematic gives them the length that LVS reports, 1000.05 um.
