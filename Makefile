@@ -14,7 +14,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist gmid test signoff readme clean
+.PHONY: all startup netlist layout layout_png match gmid test signoff signoff_multiplier readme crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -22,7 +22,7 @@ export PDK_ROOT
 
 all: startup
 
-startup: netlist
+startup: netlist layout
 	@mkdir -p build; \
 	signoff sim signoff/nerith.toml startup --corner $(CORNER) 2>&1 | tee build/startup_$(CORNER).log; \
 	status=$${PIPESTATUS[0]}; \
@@ -45,6 +45,24 @@ build/digital/core_load.spice: digital/core_load.sv digital/synth.tcl digital/ne
 	$(PYTHON) digital/netlist.py build/digital/core_load.json $(KIT_SPICE) core_load $@
 
 # ----------------------------------------------------------------------------
+# Multiplier layout and its picture
+# ----------------------------------------------------------------------------
+
+layout: build/layout/multiplier.gds
+
+build/layout/multiplier.gds: layout/multiplier.py
+	mkdir -p build/layout
+	$(PYTHON) layout/multiplier.py $@
+
+layout_png: build/layout/multiplier.gds layout/plot.py
+	$(PYTHON) layout/plot.py build/layout/multiplier.gds doc/multiplier_layout.png
+
+# L-match fit on the extracted core at tt, from the committed values
+match: build/layout/multiplier.gds
+	signoff extract signoff/multiplier.toml multiplier
+	$(PYTHON) model/match.py build/extracted/multiplier.spice
+
+# ----------------------------------------------------------------------------
 # gm/ID tables
 # ----------------------------------------------------------------------------
 
@@ -60,8 +78,12 @@ build/gmid/nfet_01v8.csv: model/gmid.py
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/nerith.toml
+
+# sign-off of the drawn multiplier core alone
+signoff_multiplier: layout
+	signoff run signoff/multiplier.toml
 
 # README results table from the last whole sign-off run, named by RUN
 readme:
