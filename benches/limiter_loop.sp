@@ -1,7 +1,7 @@
 limiter_loop: limiter loop gain and shunt current
 * ----------------------------------------------------------------------------
 * limiter_loop.sp
-* Limiter phase margin and shunt current at fixed VDD
+* Limiter phase margin, shunt current and ramp current
 * ----------------------------------------------------------------------------
 
 .include benches/storage.spice
@@ -22,6 +22,11 @@ xloop    vdd 0 limiter
 vinject  inject 0 dc 0 ac 1
 cinject  inject xloop.gate 1
 
+* The feed can push VDD to kilovolts, where res_xhigh_po offers false
+* operating points, so the solver starts near the knee and steps gmin.
+.option noopiter
+.nodeset v(vdd)=1.6 v(xloop.sense)=0.65 v(xloop.gate)=0.4
+
 * ----------------------------------------------------------------------------
 * Sense copy
 * ----------------------------------------------------------------------------
@@ -37,6 +42,14 @@ xsense   sense 0 limiter
 
 vfixed   fixed 0 dc 1.5
 xfixed   fixed 0 limiter
+
+* ----------------------------------------------------------------------------
+* Supply ramp
+* ----------------------------------------------------------------------------
+
+* 0 to 1.5 V in 1 us from a stiff source, faster than any harvested start
+vramp    ramp 0 pwl(0 0 1u 1.5)
+xramp    ramp 0 limiter
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -68,6 +81,10 @@ foreach feed 1e-6 5e-6 25e-6 100e-6 250e-6
   op
   let supply = v(vdd)
   set supply_v = $&supply
+  if supply < 1 or supply > 2
+    echo "error: feed $feed A settles VDD at $supply_v V, outside 1 to 2 V"
+    set missing = 1
+  end
   alter vsense dc = $supply_v
   ac dec 40 10 1g
   let loop_gain = -(v(xsense.gate) / v(sense)) * (v(vdd) / v(xloop.gate))
@@ -106,6 +123,26 @@ if $missing = 0
   echo "phase_margin_deg = $worst"
 else
   echo "error: no single unity-gain crossing at one or more feed currents"
+end
+
+* Largest shunt drain current while the ramp is below 1.3 V. The whole
+* current of the copy, capacitor charge included, is printed beside it.
+* Samples at or above 1.3 V are pushed far negative, so they never win.
+save v(ramp) i(vramp) @m.xramp.xshunt.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 2n 2u 0 2n
+let below = v(ramp) lt 1.3
+let outside = (1 - below) * 1e9
+let shunt = 1e6 * @m.xramp.xshunt.msky130_fd_pr__nfet_01v8_lvt[id] * below - outside
+let whole = -1e6 * i(vramp) * below - outside
+let count = mean(below) * length(below)
+let top = vecmax(v(ramp))
+if count > 10 and top > 1.3
+  let shunt_peak = vecmax(shunt)
+  let whole_peak = vecmax(whole)
+  echo "ishunt_ramp_ua = $&shunt_peak"
+  echo "ilimiter_ramp_ua = $&whole_peak"
+else
+  echo "error: the ramp did not pass 1.3 V"
 end
 .endc
 
