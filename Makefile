@@ -13,7 +13,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist gmid test signoff results clean
+.PHONY: all startup netlist gmid test signoff results crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -58,6 +58,34 @@ signoff: netlist
 # README results table from the last sign-off run, named by RUN
 results:
 	$(PYTHON) model/results_table.py build/signoff/nerith/spec "$(RUN)" README.md signoff/pending
+
+# ----------------------------------------------------------------------------
+# Crossings of the specified ranges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSS_CONFIG   = crossings/nerith.toml
+CROSS_CORNERS  = ss_cold_low_rc ss_cold_high_supply ff_hot_low_supply tt_cold tt_hot
+CROSS_BENCHES  = harvest limiter_loop reference vref por
+CROSS_FLAGS_vref = --samples 0
+
+# One lane a bench, two lanes at a time. A bench's corners run one after the
+# other, because each run of a bench empties that bench's run folder.
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/crossings/run.txt
+	$(MAKE) -j2 $(addprefix crossing-,$(CROSS_BENCHES))
+	cat build/crossings/*.status
+	! grep -v ' exit 0$$' build/crossings/*.status
+
+crossing-%:
+	for corner in $(CROSS_CORNERS); do \
+	  signoff sim $(CROSS_CONFIG) $* --corner $$corner $(CROSS_FLAGS_$*) > build/crossings/$*.$$corner.log 2>&1; \
+	  echo "$* $$corner exit $$?" >> build/crossings/$*.status; \
+	  rsync -a --include='*/' --include='run.log' --exclude='*' \
+	    build/signoff/crossings.sim.$*/spec/$*/ build/crossings/$*.$$corner/ \
+	    || echo "$* $$corner left no run log" >> build/crossings/$*.status; \
+	done
 
 clean:
 	rm -rf build
