@@ -63,8 +63,63 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    Two NMOS thresholds and one PMOS threshold move together from ff_hot to
    ss_cold, by about 0.45 V, which is the whole window between 1 uA at 1.3 V
    and 25 uA at 1.75 V. The knee is placed so that the leakage and idle rows
-   hold, and ss_cold then takes only 0.19 uA at 1.75 V. Not fixed. It needs a
-   sense element whose spread is a smaller share of the knee.
+   hold, and ss_cold then takes only 0.19 uA at 1.75 V. Fixed: one long
+   nfet_01v8 diode (0.42/15 um at 12 nA) replaces the two lvt diodes, and the
+   pull-down is raised to 1.1 Mohm so that the shunt gate rises as an
+   exponential of the PMOS current. The 25 uA point moves 85 mV from tt to
+   ss_cold, and limiter_loop gives 0.074 uA at 1.5 V (tt) and 36.9 uA at
+   1.75 V (ss_cold).
+
+2.5 Shunt on during a fast supply ramp (limiter_loop ramp, every corner)
+   On a 0 to 1.5 V ramp of 1 us the first design shunted 107 uA (tt), 53 uA
+   (ss_cold) and 176 uA (ff_hot) below 1.3 V. The feed charges the sense
+   node and its parasitic with a time constant of tens of microseconds, so
+   the node stayed near VSS and the PMOS saw the whole supply. Fixed: a MIM
+   capacitor from VDD to the sense node. The shunt now takes at most 2e-4 uA
+   below 1.3 V on that ramp.
+
+2.6 Overshoot at 0 dBm with the coupling capacitor alone (clamp, tt)
+   With only a 1 pF capacitor from VDD to the sense node, the node rose with
+   VDD during the 0 dBm rise (about 2.6 V/us) and drove the diode to
+   microamps, so the shunt stayed off and VDD peaked at 2.35 V before
+   settling at 1.63 V. Fixed: a second capacitor from the sense node to VSS
+   sets the capacitive ratio to the diode's share of VDD at the knee (0.34).
+   On a fast edge the node then lands at the diode voltage, neither below nor
+   above it. The clamp bench peaks at 1.68 V (tt), 1.76 V (ss_cold) and
+   1.59 V (ff_hot), within 12 mV of the settled value.
+
+2.7 Phase margin of 17 degrees with a 1.7 Mohm pull-down (limiter_loop, every corner)
+   With the sharper knee the loop crosses near 10 MHz at 100 uA, above the
+   gate pole of 1.7 Mohm against about 15 fF. A capacitor from VDD to the
+   gate would add a lead, but on a 1 us ramp it lifts the gate through the
+   pull-down and switches the shunt on. Fixed: 1.1 Mohm, a 3/0.35 um shunt
+   and 2.7 kohm of degeneration give 48.8 (tt), 47.5 (ss_cold) and 52.2 deg
+   (ff_hot). A larger pull-down would sharpen the knee further but costs
+   this margin (40.5 deg at 1.47 Mohm, ss_cold).
+
+2.8 False operating points reported as a low loop gain (limiter_loop, tt and ss_cold)
+   At 250 uA the feed stand-in has 2.5 kV of open-circuit voltage, and the
+   operating point sometimes landed at -0.9 V or 110 V, where the deck
+   printed "loop gain below 1" and went on. Fixed: the operating point starts
+   from nodesets near the knee with gmin stepping first, and a supply outside
+   1 to 2 V is printed as an error.
+
+2.9 Too little current at 1.75 V at ss, 0 C, low resistors (limiter_loop, crossing ss_cold_low_rc)
+   The crossing gives 1.4 uA at 1.75 V against 25 uA. From high to low
+   resistors the 25 uA point moves up 36 mV, of which the pull-down (more
+   PMOS current for the same gate voltage) gives about 23 mV and the feed
+   (more diode current) about 15 mV, on top of the process shift. The rows
+   leave 0.25 V between 0.1 uA at 1.5 V (tt) and 25 uA at 1.75 V, and this
+   crossing needs 0.26 V. Three attempts, each from a DC sweep and the loop
+   bench of the block alone:
+   (1) a 1.47 Mohm pull-down brings that span to 0.243 V, but the phase
+   margin at 100 uA falls to 40.5 deg at ss_cold;
+   (2) a resistor in the PMOS source, to make the gate voltage a ratio of
+   resistors, linearises the gain stage, and the span grows to 0.37 V;
+   (3) a compensated resistive divider in place of the diode cuts the
+   resistor dependence to about 30 mV but divides the PMOS slope by the tap
+   ratio, and the span grows to 0.31 V.
+   Not fixed.
 
 3 Bandgap
 =========
