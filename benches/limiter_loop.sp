@@ -1,4 +1,4 @@
-limiter_loop: limiter loop gain and shunt current
+limiter_loop: limiter loop gain, shunt current and ramp current
 * ----------------------------------------------------------------------------
 * limiter_loop.sp
 * Limiter phase margin, shunt current and ramp current
@@ -47,7 +47,7 @@ xfixed   fixed 0 limiter
 * Supply ramp
 * ----------------------------------------------------------------------------
 
-* 0 to 1.5 V in 1 us from a stiff source, faster than any harvested start
+* 0 to 1.5 V in 1 us from a stiff source, faster than the -10 dBm start
 vramp    ramp 0 pwl(0 0 1u 1.5)
 xramp    ramp 0 limiter
 
