@@ -48,7 +48,7 @@ xpulldown     gate   VSS    VSS         sky130_fd_pr__res_xhigh_po   w=0.35  l=1
 * Shunt
 * ----------------------------------------------------------------------------
 
-* lvt NMOS, 15 uA at 0.67 V gate, 200 uA at 1.75 V typical
+* lvt NMOS, 5 uA/um and gm/ID 15 at 15 uA, 200 uA at 1.75 V typical
 xshunt        VDD    gate   source VSS  sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.35  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * degeneration, about 2.7 kohm
