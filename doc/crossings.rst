@@ -1,0 +1,301 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst
+.. Shortest benches at the crossings of the specified ranges
+.. ----------------------------------------------------------------------------
+
+==========================
+nerith crossing corners
+==========================
+
+1 Run
+=====
+
+The sign-off corners pair slow process with cold, low supply and high
+resistors and capacitors, and fast process with hot, high supply and low
+resistors and capacitors. The specified ranges also allow the other pairings,
+so each block's shortest bench was run once at five crossings, outside CI.
+The run was ``make crossings`` on 2026-12-23 at 00:08 UTC, on commit 45835e7
+of the limiter branch. It simulates the schematics through
+``signoff sim crossings/nerith.toml BENCH --corner NAME``, two at a time, and
+keeps each log under build/crossings/.
+
+The limiter in that run is the redesigned one of this branch. The bandgap,
+reset and multiplier in that run are also the ones on this branch, which are
+those of the first whole circuit, without the changes being made to them in
+parallel.
+
+The configuration crossings/nerith.toml includes the sign-off configuration,
+and through it the locked limits, so every row is the specification's own and
+no number is copied. It adds the corners below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 16
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - R and C
+   * - ss_cold_low_rc
+     - ss
+     - 1.2
+     - 0
+     - low
+   * - ss_cold_high_supply
+     - ss
+     - 1.8
+     - 0
+     - high
+   * - ff_hot_low_supply
+     - ff
+     - 1.2
+     - 70
+     - high
+   * - tt_cold
+     - tt
+     - 1.5
+     - 0
+     - typical
+   * - tt_hot
+     - tt
+     - 1.5
+     - 70
+     - typical
+
+The corner supply reaches only the benches that use it. limiter_loop and por
+set VDD themselves, and harvest makes its own, so for limiter_loop the corner
+ss_cold_high_supply is the sign-off corner ss_cold again. The vref bench
+sweeps temperature from 0 to 70 C itself and was run without mismatch
+samples, so its tt_cold and tt_hot runs are the same deck.
+
+``signoff sim`` judges every row at every corner it runs. Rows that the
+specification states at typical alone (shunt_idle, efficiency_stretch) are
+printed at these corners too, and their figures there are for information.
+
+2 Limiter
+=========
+
+The limiter meets every row at four crossings and misses shunt_high at
+ss_cold_low_rc. The table gives the figures of limiter_loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 14 16
+
+   * - Corner
+     - ishunt_1v3_ua
+     - ishunt_1v5_ua
+     - ishunt_1v75_ua
+     - phase_margin_deg
+     - ishunt_ramp_ua
+     - Rows
+   * - ss_cold_low_rc
+     - 0.0095
+     - 0.0198
+     - 1.41
+     - 48.9
+     - 1.9e-7
+     - shunt_high missed
+   * - ss_cold_high_supply
+     - 0.0072
+     - 0.0193
+     - 36.9
+     - 47.5
+     - 2.0e-7
+     - met
+   * - ff_hot_low_supply
+     - 0.0439
+     - 26.9
+     - 211.3
+     - 51.1
+     - 4.3e-4
+     - met
+   * - tt_cold
+     - 0.0087
+     - 0.0284
+     - 94.6
+     - 47.2
+     - 4.8e-7
+     - met
+   * - tt_hot
+     - 0.0262
+     - 0.422
+     - 217.7
+     - 52.1
+     - 1.1e-4
+     - met
+
+At ss_cold_low_rc the 25 uA point lies near 1.78 V. Low resistors lower both
+the pull-down, so the PMOS must carry more current for the same shunt gate
+voltage, and the feed, so the diode runs at a higher current. Together they
+raise the knee by about 36 mV against the high resistors of ss_cold, on top of
+the process shift. The rows leave 0.25 V between 0.1 uA at 1.5 V (tt) and
+25 uA at 1.75 V, and this crossing needs 0.26 V. It is not mended. The three
+attempts are recorded in nerith design failures, 2.9.
+
+3 Reference
+===========
+
+The reference bench and the vref bench run at four crossings and stop on a
+false operating point at ss_cold_high_supply. The reference figures follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 22
+
+   * - Corner
+     - psrr_dc_db
+     - psrr_1mhz_db
+     - noise_uvrms
+     - Rows
+   * - ss_cold_low_rc
+     - 67.2
+     - 23.8
+     - 302.9
+     - met
+   * - ss_cold_high_supply
+     - no value
+     - no value
+     - no value
+     - not measured
+   * - ff_hot_low_supply
+     - 62.9
+     - 25.5
+     - 355.7
+     - met
+   * - tt_cold
+     - 97.5
+     - 25.2
+     - 320.8
+     - met
+   * - tt_hot
+     - 66.6
+     - 24.0
+     - 338.2
+     - met
+
+The vref bench without mismatch gives the VREF range over 0 to 70 C below.
+Its rows are stated with 30 samples at the sign-off corners, so these figures
+judge no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16
+
+   * - Corner
+     - vref_max (V)
+     - vref_min (V)
+   * - ss_cold_low_rc
+     - 0.5994
+     - 0.5981
+   * - ss_cold_high_supply
+     - no value
+     - no value
+   * - ff_hot_low_supply
+     - 0.6018
+     - 0.6006
+   * - tt_cold, tt_hot
+     - 0.6006
+     - 0.5996
+
+At ss_cold_high_supply both benches print their own error, a supply current
+outside 0.2 to 10 uA, which marks the false res_xhigh_po operating point of
+nerith design failures, 3.4. It is not mended here.
+
+4 Power-on reset
+================
+
+The reset meets its rows at ff_hot_low_supply alone. The table gives the
+figures of the por sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 14 10 28
+
+   * - Corner
+     - release_v
+     - assert_v
+     - hysteresis_mv
+     - releases
+     - Rows
+   * - ss_cold_low_rc
+     - 1.203
+     - 1.001
+     - 201.8
+     - 4
+     - por_release, por_releases missed
+   * - ss_cold_high_supply
+     - 1.232
+     - 1.002
+     - 230.2
+     - 3
+     - por_release, por_releases missed
+   * - ff_hot_low_supply
+     - 1.098
+     - 1.016
+     - 82.8
+     - 2
+     - met
+   * - tt_cold
+     - 1.203
+     - 1.004
+     - 198.8
+     - 3
+     - por_release, por_releases missed
+   * - tt_hot
+     - 1.095
+     - 1.007
+     - 87.6
+     - 3
+     - por_releases missed
+
+The cold misses are the late start of the reference and the extra releases
+against a dead reference that nerith design failures, 4.3, records at the
+sign-off corners. They belong to the bandgap and reset of this branch and are
+not mended here.
+
+5 Multiplier
+============
+
+The multiplier meets the efficiency row at every crossing. The table gives
+the figures of harvest at -13 dBm into 240 kohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12 16 18
+
+   * - Corner
+     - efficiency_pct
+     - vout_v
+     - reflected_pct
+     - match_loss_pct
+   * - ss_cold_low_rc
+     - 31.2
+     - 1.938
+     - 15.6
+     - 20.9
+   * - ss_cold_high_supply
+     - 30.4
+     - 1.912
+     - 16.6
+     - 20.3
+   * - ff_hot_low_supply
+     - 29.5
+     - 1.884
+     - 16.7
+     - 19.9
+   * - tt_cold
+     - 31.2
+     - 1.937
+     - 16.5
+     - 20.0
+   * - tt_hot
+     - 29.9
+     - 1.897
+     - 15.5
+     - 21.1
+
+The output settles above the 1.8 V device rating at every crossing, as at the
+sign-off corners (nerith design failures, 1.3), because this bench has no
+limiter.
