@@ -220,3 +220,11 @@ schematic, run with ``signoff sim`` or a small deck of one block.
    Fixed: the copy's VREF is saved, the supply figure is printed before the
    operating point, and nodesets start the copy near its working point (0.6007
    V at 1.73 V, tt, in a deck of that step alone).
+
+5.4 VDD stalled near 1.3 V and settled at 1.89 V at ss_cold (startup, every corner)
+   Above about 1.3 V the supply rose at only 0.08 to 0.16 V/us, because the
+   limiter's sense node lagged on the ramp (2.5), and at ss_cold VDD settled
+   at 1.89 V, because the knee moved by the whole window (2.4). Fixed in the
+   limiter. From 1.3 to 1.45 V VDD now rises at 0.50 (tt), 0.44 (ss_cold) and
+   0.46 V/us (ff_hot), and it settles at 1.649, 1.734 and 1.528 V. The late
+   reference start of 5.1 and the dead-reference release of 5.2 remain.
