@@ -30,11 +30,11 @@ synchroniser, a kit clock gate and 32 kit inverters clocked at 1 MHz.
 <!-- results begin: written by model/results_table.py -->
 <!-- results end -->
 
-The start-up deck holds 285 transistors (218 in the circuit, 131 of them in
-core_load's kit cells, which are netlisted finger by finger, and 67 in the
-second reference and reset used for the operating point of VREF). With a
-50 ps largest step over 12 us it takes about 20 minutes at one thread, above
-the 12 minutes planned for it, and it is the critical path of CI.
+The start-up deck holds the four blocks, the extracted multiplier core,
+core_load's kit cells (netlisted finger by finger) and a second reference and
+reset used for the operating point of VREF. With a 50 ps largest step over
+12 us it is the longest run of CI, above the 12 minutes planned for it; the
+table above gives its measured time.
 
 ## 2 Blocks
 
@@ -57,6 +57,13 @@ once the reset has been released for two clock edges. Yosys maps core_load to
 sky130_fd_sc_hd at build time and `digital/netlist.py` writes its SPICE
 netlist into build/digital/, which the start-up deck includes.
 
+The multiplier core is drawn by layout/multiplier.py, a gdstk script, and
+judged on its own by signoff/multiplier.toml (DRC, LVS, extraction and the
+efficiency row). Every bench of signoff/nerith.toml that holds the multiplier
+simulates its extracted netlist. doc/multiplier_layout.rst describes the
+layout, and the other three blocks are simulated from their schematics with
+estimated wire loads.
+
 ## 3 Set-up and use
 
 The tools needed are ngspice, Yosys with read_slang, GNU make, Python 3 with
@@ -70,10 +77,24 @@ make test       # logic netlist and pytest tests
 ```
 
 `make signoff` runs `signoff run signoff/nerith.toml`, and `.ci/run` runs the
-whole CI job (install, tests, sign-off, pending list). Only a verdict of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-signoff/pending, which also lists the parts of the specification not built
-yet. `make gmid` writes the gm/ID tables into build/gmid/.
+whole CI job (install, tests, layout, sign-off of every configuration in
+signoff/, pending list). Only a verdict of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure stands in signoff/pending, which also
+lists the parts of the specification not built yet. If a start-up row is
+missed, `make` still writes its plot, names the missed rows and exits with
+an error.
+
+The other targets are listed below.
+
+| Target | Result |
+|---|---|
+| `make layout` | build/layout/multiplier.gds from layout/multiplier.py |
+| `make layout_png` | doc/multiplier_layout.png from that GDS |
+| `make signoff_multiplier` | DRC, LVS, extraction and efficiency of the drawn core alone |
+| `make match` | L-match fit on the extracted core at tt (model/match.py) |
+| `make gmid` | gm/ID tables in build/gmid/ |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI, recorded in doc/crossings.rst |
+| `make readme RUN="..."` | the results table above, from build/signoff/nerith of the named run |
 
 ## 4 Layout of the project
 
@@ -82,7 +103,9 @@ yet. `make gmid` writes the gm/ID tables into build/gmid/.
 | cells/ | one block a file, and nerith.spice |
 | benches/ | one ngspice deck a bench, the source and storage parts, post scripts |
 | digital/ | core_load.sv, its synthesis script and netlister |
-| model/ | gm/ID sweep, start-up plot |
-| signoff/ | configuration, the copied limits, pending |
-| tests/ | pytest tests and their cases |
-| doc/ | design review table, design failure notes |
+| layout/ | gdstk script of the multiplier core and its picture |
+| model/ | gm/ID sweep, L-match fit, start-up plot, results table |
+| signoff/ | configurations, the copied limits, pending |
+| crossings/ | configuration of the crossing corners, which CI does not run |
+| tests/ | pytest tests, their cases, planted faults |
+| doc/ | design review, design failures, multiplier layout, crossings |
