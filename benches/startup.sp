@@ -30,6 +30,11 @@ xnerith rf vdd vref por_n 0 nerith
 xstorage vdd 0 storage
 xcore clk por_n act vdd 0 core_load
 
+* The run starts from zero. Without this hint the initial operating point at
+* ss_cold with the extracted multiplier lands on a false res_xhigh_po
+* solution in the limiter, with VDD at -1.37 V.
+.nodeset v(vdd)=0
+
 * ----------------------------------------------------------------------------
 * Reference operating point at the settled supply
 * ----------------------------------------------------------------------------

@@ -71,8 +71,20 @@ says they are from the extracted core.
 1.7 Extracted core on the old match (harvest, tt, extracted)
    With the match refitted on the schematic (104 nH, 0.224 pF) the extracted core
    gave 22.4% with 22.4% reflected. Its input capacitance is 105 fF rather
-   than 71 fF, mostly the RF line and its overlap of the pump capacitors.
-   Fixed: the match was refitted on the extracted core (107.3 nH, 0.182 pF).
+   than 71 fF. The extraction gives 17 fF from RF to VSS, 20 fF from RF to
+   each pump node beside its capacitor, and 11 to 15 fF from each pump node
+   to VSS. Fixed: the match was refitted on the extracted core (107.3 nH,
+   0.182 pF).
+
+1.8 False operating point of the start-up deck (startup, ss_cold, extracted)
+   With the extracted core the start-up run at ss_cold began at VDD = -1.37 V
+   and printed "VDD never built up". The initial operating point had found a
+   false res_xhigh_po solution in the limiter (its degeneration resistor's
+   ends at -8.0 and +4.8 V). The schematic core gives 0 V in the same deck,
+   since only the order and splitting of equal devices differ in DC. Fixed: a
+   nodeset of VDD at 0 V in the start-up deck, which gives 0 V at the initial
+   point with the extracted core (operating point alone, signoff's start-up
+   file).
 
 2 Limiter
 =========
