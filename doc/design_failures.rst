@@ -337,6 +337,13 @@ says they are from the extracted core.
    through about 1.5 us, and VREF reaches the reset through the bandgap's
    output filter.
 
+4.6 POR_N at half of VDD near 0.45 V (ref_startup 1 us ramp, tt)
+   Below about 0.4 V every device is in weak inversion, and the boost delay
+   drew on release_b, so POR_N rose to 0.22 V at a VDD of 0.45 V, at the edge
+   of a release with the count armed at 0.4 V. Fixed: MIM capacitors hold
+   release_b at VDD and POR_N at zero, and the output NMOS is 2 um wide.
+   POR_N stays below 7% of VDD until READY on 1 us ramps at every corner.
+
 4.7 VREF moved 7 to 8 mV after each release and assertion (por, every corner)
    With the 1.5 us boost delay of 4.5, the slope of the tail node still drove
    current through the gate of the VREF input into the megohms behind VREF,
@@ -345,13 +352,6 @@ says they are from the extracted core.
    6 mV of its working value from 0.78, 0.93 and 0.80 V of supply at tt,
    ss_cold and ff_hot, rising and falling, with at most 4.7, 4.7 and 5.6 mV
    above 0.97 V.
-
-4.6 POR_N at half of VDD near 0.45 V (ref_startup 1 us ramp, tt)
-   Below about 0.4 V every device is in weak inversion, and the boost delay
-   drew on release_b, so POR_N rose to 0.22 V at a VDD of 0.45 V, at the edge
-   of a release with the count armed at 0.4 V. Fixed: MIM capacitors hold
-   release_b at VDD and POR_N at zero, and the output NMOS is 2 um wide.
-   POR_N stays below 7% of VDD until READY on 1 us ramps at every corner.
 
 5 Whole circuit
 ===============
