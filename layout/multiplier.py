@@ -164,17 +164,21 @@ class Drawing:
             "nets": nets,
         }
 
-    def mos_pins(self, device, xs, bus_x0, bus_x1):
-        """Draw the two met2 buses from bus_x0 to bus_x1 and raise a stub from
-        each bus and from the gate at the x positions given."""
-        outer, centre, gate = device["nets"]
-        x_outer, x_centre, x_gate = xs
-        for bus, net, x in ((device["outer_bus"], outer, x_outer), (device["centre_bus"], centre, x_centre)):
+    def bus_stubs(self, device, xs, bus_x0, bus_x1):
+        """Draw the outer and centre met2 buses and a met3 stub on each."""
+        outer, centre, _ = device["nets"]
+        for bus, net, x in ((device["outer_bus"], outer, xs[0]), (device["centre_bus"], centre, xs[1])):
             self.rect("met2", bus_x0, bus[0], bus_x1, bus[1])
             y = (bus[0] + bus[1]) / 2
             self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             self.rect("met3", x - STUB_W / 2, y - 0.2, x + STUB_W / 2, y + 0.2)
             self.stubs.append((x, y, net))
+
+    def mos_pins(self, device, xs, bus_x0, bus_x1):
+        """Draw the two met2 buses from bus_x0 to bus_x1 and raise a stub from
+        each bus and from the gate at the x positions given."""
+        gate, x_gate = device["nets"][2], xs[2]
+        self.bus_stubs(device, xs, bus_x0, bus_x1)
         bar_x0, bar_x1, cy = device["gate"]
         xg = min(max(x_gate, bar_x0 + 0.16), bar_x1 - 0.16)
         self.via1(xg, cy)
@@ -387,13 +391,7 @@ def stage(drawing, k):
 
 def diode(drawing, device, xs, bus_x0, bus_x1):
     """Buses and stubs of a diode-connected MOS: the gate joins the centre bus."""
-    outer, centre, _ = device["nets"]
-    for bus, net, x in ((device["outer_bus"], outer, xs[0]), (device["centre_bus"], centre, xs[1])):
-        drawing.rect("met2", bus_x0, bus[0], bus_x1, bus[1])
-        y = (bus[0] + bus[1]) / 2
-        drawing.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        drawing.rect("met3", x - STUB_W / 2, y - 0.2, x + STUB_W / 2, y + 0.2)
-        drawing.stubs.append((x, y, net))
+    drawing.bus_stubs(device, xs, bus_x0, bus_x1)
     bar_x0, bar_x1, cy = device["gate"]
     xg = (bar_x0 + bar_x1) / 2
     drawing.via1(xg, cy)
