@@ -258,8 +258,9 @@ not mended here.
 5 Multiplier
 ============
 
-The multiplier meets the efficiency row at every crossing. The table gives
-the figures of harvest at -13 dBm into 240 kohm.
+The extracted multiplier meets the efficiency row at every crossing. The
+table gives the figures of harvest at -13 dBm into 240 kohm, from the run
+named in section 1 for harvest.
 
 .. list-table::
    :header-rows: 1
@@ -271,31 +272,32 @@ the figures of harvest at -13 dBm into 240 kohm.
      - reflected_pct
      - match_loss_pct
    * - ss_cold_low_rc
-     - 31.2
-     - 1.938
-     - 15.6
-     - 20.9
+     - 31.9
+     - 1.960
+     - 4.0
+     - 25.9
    * - ss_cold_high_supply
-     - 30.4
-     - 1.912
-     - 16.6
-     - 20.3
+     - 32.2
+     - 1.969
+     - 4.4
+     - 25.2
    * - ff_hot_low_supply
-     - 29.5
-     - 1.884
-     - 16.7
-     - 19.9
+     - 27.7
+     - 1.826
+     - 4.7
+     - 24.7
    * - tt_cold
      - 31.2
-     - 1.937
-     - 16.5
-     - 20.0
+     - 1.936
+     - 4.6
+     - 24.9
    * - tt_hot
-     - 29.9
-     - 1.897
-     - 15.5
-     - 21.1
+     - 28.9
+     - 1.865
+     - 4.0
+     - 25.9
 
 The output settles above the 1.8 V device rating at every crossing, as at the
 sign-off corners (nerith design failures, 1.3), because this bench has no
-limiter.
+limiter. The stretch row (30% at tt) is printed at these corners too, and is
+below 30% at ff_hot_low_supply and tt_hot.

@@ -303,6 +303,45 @@ says they are from the extracted core.
    3.2 us READY budget of the whole circuit is missed at every corner on this
    ramp. It follows 3.15. Not fixed.
 
+3.17 Start-up current starves the harvested supply (startup, tt and ff_hot)
+   While the kick is high, the bandgap and reset draw 18 to 20 uA from
+   VDD = 1.0 V (a 2 us ramp to 1.5 V at tt, bandgap and reset alone), against
+   15 to 20 uA harvested at -10 dBm, so VDD slows near 1.2 V and jumps by
+   about 0.2 V when the kick ends. Most of it is the supply check's PMOS
+   running into the kick's reset NMOS while IBIAS is still near zero, and
+   through current in the two inverters that the timer crosses slowly. Not
+   fixed in this netlist. A trial that switched the supply check off during
+   the kick, gave those inverters 0.42/20 um pull-ups and a 4/4 um timer
+   capacitor cut the draw from 10.6 to 5.7 uA (0.2 us average, tt) in a
+   hand deck of the reference, reset, limiter and storage fed by 18 uA behind
+   200 kohm, and kept the ramp, por, loop, reference and iq rows. Its
+   whole-circuit run at ss_cold still released at 7.39 us with VREF 6.06 mV
+   off at 8 us, and it had no whole-circuit run at tt or ff_hot, so it was
+   not taken into the netlist.
+
+3.18 READY by 3.2 us (ref_startup 1 us ramp and the hand deck of 3.17)
+   READY that early needs the sources conducting from a lower VDD, so the
+   gate, which carries about 7 pF to VDD, must be pulled down harder. The
+   clamp then holds it about 0.2 V beyond its working level, the OTA takes
+   about a microsecond to pull it back, and VREF overshoots at ff_hot and
+   undershoots at ss_cold. Not fixed. Three attempts, on the trial of 3.17:
+
+   a. Pull-down resistor of 8 um instead of 67.8 um, a 24/1 um R2 sense and
+      a 1.5/4 um timer: READY at 2.5, 3.3 and 1.9 us at tt, ss_cold and
+      ff_hot in the hand deck, but VREF at release 0.647 V (tt) and 0.707 V
+      (ff_hot) on the 1 us ramp of ref_startup.
+   b. Resistor of 20 um with the same sense and timer: VREF at release
+      0.568, 0.527 and 0.710 V on the 1 us ramp.
+   c. Resistor of 40 um, sense of 2/1 to 4/1 um and timer of 2/4 to 3/4 um:
+      0.711 V at ff_hot on the 3 us ramp and 0.561 V at ss_cold on the 1 us
+      ramp.
+
+   For every timer length that put READY near 3.2 us, VREF at release
+   spread from 0.53 to 0.71 V over the corners, because a timer that copies
+   the OTA current cannot tell the overshoot at ff_hot from the undershoot
+   at ss_cold. The start-up needs a gate drive that ends at the working
+   level, not a clamp that misses it by a corner-dependent amount.
+
 4 Power-on reset
 ================
 
@@ -361,14 +400,16 @@ says they are from the extracted core.
    near 1.6 V, so the reset releases at 10.4 us (tt) and 10.0 us (ss_cold)
    instead of before 4 us, and VREF still moves by tens of mV from 8 to 12 us.
    The bandgap's start-up branch does not fire on the slow tail of the
-   harvested ramp. Not fixed.
+   harvested ramp. Partly fixed: the reference now starts
+   near 1.25 V, and the release comes at 4.6 to 7.1 us (5.5).
 
 5.2 Single release against a dead reference (startup, ff_hot)
    At ff_hot POR_N rises at 1.33 us with VDD at 1.02 V and VREF at 0.09 V,
    then falls again and stays low to the end of the run, because READY glitches
    high near zero supply and never rises for good. The release count reads 1
    and the release voltage 1.02 V, so those rows look met, but core_load never
-   runs, which the count of ACT edges shows (0 from 8 to 12 us). Not fixed.
+   runs, which the count of ACT edges shows (0 from 8 to 12 us). Fixed by the READY flag of 3.13 and
+   the start-up of 3.7: the release now waits for VREF (5.5).
 
 5.3 Reference operating point not solved (startup, every corner)
    The deck saved only the plotted nodes, so after the transient the operating
@@ -385,3 +426,13 @@ says they are from the extracted core.
    limiter. From 1.3 to 1.45 V VDD now rises at 0.50 (tt), 0.44 (ss_cold) and
    0.46 V/us (ff_hot), and it settles at 1.649, 1.734 and 1.528 V. The late
    reference start of 5.1 and the dead-reference release of 5.2 remain.
+
+5.5 Release after 4 us with the new reference (signoff run, every corner)
+   With the reference of 3.7 to 3.16, the new limiter and the extracted
+   multiplier, the reset releases once with VREF at 0.573 to 0.592 V, but at
+   5.5 us (tt), 7.05 us (ss_cold) and 4.62 us (ff_hot), and READY rises
+   with it. VREF starts only when VDD is about 1.25 V (tt), overshoots to
+   0.65 V and settles near 4.5 us (tt) and 6.4 us (ss_cold), and READY waits
+   for the timer after the kick (3.15, 3.16). At ss_cold VREF is 8.1 mV from
+   its operating point after 8 us and ACT makes only 6 edges from 8 to
+   12 us. Not fixed.
