@@ -14,15 +14,15 @@ The sign-off corners pair slow process with cold, low supply and high
 resistors and capacitors, and fast process with hot, high supply and low
 resistors and capacitors. The specified ranges also allow the other pairings,
 so each block's shortest bench was run once at five crossings, outside CI.
-The run was ``make crossings`` on 2026-12-23 at 00:08 UTC, on commit 45835e7
-of the limiter branch. It simulates the schematics through
-``signoff sim crossings/nerith.toml BENCH --corner NAME``, two at a time, and
-keeps each log under build/crossings/.
-
-The limiter in that run is the redesigned one of this branch. The bandgap,
-reset and multiplier in that run are also the ones on this branch, which are
-those of the first whole circuit, without the changes being made to them in
-parallel.
+Each bench ran through
+``signoff sim crossings/nerith.toml BENCH --corner NAME`` (the lanes of
+``make crossings``), on the schematics of the limiter, bandgap and reset and
+the extracted multiplier, and each log is kept under build/crossings/. The
+runs were made in two parts on 2026-12-23, on the netlists of commit 79acbd9
+of the project: harvest and limiter_loop from 01:29 UTC (recorded at commit
+128ce8c, whose cells are the same and whose layout script draws the same
+GDS), and reference, vref and por from
+02:51 UTC.
 
 The configuration crossings/nerith.toml includes the sign-off configuration,
 and through it the locked limits, so every row is the specification's own and
@@ -137,123 +137,104 @@ attempts are recorded in nerith design failures, 2.9.
 3 Reference
 ===========
 
-The reference bench and the vref bench run at four crossings and stop on a
-false operating point at ss_cold_high_supply. The reference figures follow.
+The reference meets psrr_dc and psrr_1mhz at every crossing. The table gives
+the figures of the reference bench and, from the vref bench run without
+mismatch samples, the VREF range over 0 to 70 C. The vref rows are stated
+with 30 samples at the sign-off corners, so these VREF figures judge no row.
+The noise is from .noise and is printed only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 14 14 22
+   :widths: 24 12 12 12 12 12
 
    * - Corner
      - psrr_dc_db
      - psrr_1mhz_db
      - noise_uvrms
-     - Rows
-   * - ss_cold_low_rc
-     - 67.2
-     - 23.8
-     - 302.9
-     - met
-   * - ss_cold_high_supply
-     - no value
-     - no value
-     - no value
-     - not measured
-   * - ff_hot_low_supply
-     - 62.9
-     - 25.5
-     - 355.7
-     - met
-   * - tt_cold
-     - 97.5
-     - 25.2
-     - 320.8
-     - met
-   * - tt_hot
-     - 66.6
-     - 24.0
-     - 338.2
-     - met
-
-The vref bench without mismatch gives the VREF range over 0 to 70 C below.
-Its rows are stated with 30 samples at the sign-off corners, so these figures
-judge no row.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 16 16
-
-   * - Corner
-     - vref_max (V)
      - vref_min (V)
+     - vref_max (V)
    * - ss_cold_low_rc
-     - 0.5994
-     - 0.5981
+     - 62.2
+     - 22.6
+     - 516
+     - 0.5978
+     - 0.6000
    * - ss_cold_high_supply
-     - no value
-     - no value
-   * - ff_hot_low_supply
+     - 84.6
+     - 32.4
+     - 488
+     - 0.6008
      - 0.6018
-     - 0.6006
-   * - tt_cold, tt_hot
-     - 0.6006
-     - 0.5996
+   * - ff_hot_low_supply
+     - 60.9
+     - 33.2
+     - 559
+     - 0.5997
+     - 0.6025
+   * - tt_cold
+     - 80.5
+     - 28.6
+     - 518
+     - 0.5997
+     - 0.6012
+   * - tt_hot
+     - 64.2
+     - 30.6
+     - 557
+     - 0.5997
+     - 0.6012
 
-At ss_cold_high_supply both benches print their own error, a supply current
-outside 0.2 to 10 uA, which marks the false res_xhigh_po operating point of
-nerith design failures, 3.4. It is not mended here.
+The tt_cold and tt_hot vref runs are the same deck, because the bench sweeps
+temperature itself. The false operating point that stopped the earlier
+vref run at ss_cold_high_supply is gone, because each temperature is now
+reached by a supply ramp from zero.
 
 4 Power-on reset
 ================
 
-The reset meets its rows at ff_hot_low_supply alone. The table gives the
-figures of the por sweep.
+The reset meets por_release, por_hysteresis, por_releases and the VREF floor
+row at every crossing. The table gives the figures of the por sweep.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 12 14 10 28
+   :widths: 24 12 12 14 10 16
 
    * - Corner
      - release_v
      - assert_v
      - hysteresis_mv
      - releases
-     - Rows
+     - vref_at_0v99_v
    * - ss_cold_low_rc
-     - 1.203
-     - 1.001
-     - 201.8
-     - 4
-     - por_release, por_releases missed
-   * - ss_cold_high_supply
-     - 1.232
-     - 1.002
-     - 230.2
-     - 3
-     - por_release, por_releases missed
-   * - ff_hot_low_supply
-     - 1.098
-     - 1.016
-     - 82.8
+     - 1.073
+     - 1.012
+     - 60.9
      - 2
-     - met
-   * - tt_cold
-     - 1.203
-     - 1.004
-     - 198.8
-     - 3
-     - por_release, por_releases missed
-   * - tt_hot
-     - 1.095
+     - 0.601
+   * - ss_cold_high_supply
+     - 1.077
      - 1.007
-     - 87.6
-     - 3
-     - por_releases missed
-
-The cold misses are the late start of the reference and the extra releases
-against a dead reference that nerith design failures, 4.3, records at the
-sign-off corners. They belong to the bandgap and reset of this branch and are
-not mended here.
+     - 70.4
+     - 2
+     - 0.603
+   * - ff_hot_low_supply
+     - 1.080
+     - 1.014
+     - 65.9
+     - 2
+     - 0.598
+   * - tt_cold
+     - 1.078
+     - 1.008
+     - 69.7
+     - 2
+     - 0.602
+   * - tt_hot
+     - 1.078
+     - 1.009
+     - 69.5
+     - 2
+     - 0.599
 
 5 Multiplier
 ============

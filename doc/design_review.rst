@@ -137,9 +137,8 @@ the table, and the fix went into the circuit, logic or bench at the cause.
        compared against a fast replica of the core current into a scaled
        resistor.
      - ref_startup release_v and releases at ramps of 3, 10 and 30 us (own
-       rows ramp_release_vdd and ramp_releases). Met at tt; at ss_cold and
-       ff_hot the reset still releases at 0.60 and 0.95 V, so both rows are
-       pending.
+       rows ramp_release_vdd and ramp_releases, now at ramps of 1, 3, 10, 30
+       and 100 us). Met at every corner, with the lowest release at 1.08 V.
    * - S3
      - If ACT were the clock gate's enable and the start-up deck loaded it
        as an output, the inverters would never toggle and every start-up row
@@ -149,9 +148,8 @@ the table, and the fix went into the circuit, logic or bench at the cause.
        and the clock gate is enabled by the synchronised reset. The
        start-up bench counts full-swing ACT edges from 8 to 12 us.
      - startup act_edges (own row logic_edges, exactly 8 at every corner).
-       The row is pending, since the reset releases after 10 us at tt and
-       ss_cold and falls back at ff_hot, and it is the row that shows the
-       ff_hot failure.
+       Met at tt and ff_hot; pending at ss_cold, where the late release
+       leaves 6 edges.
 
 3 Review of the first whole circuit
 ===================================
@@ -160,7 +158,7 @@ The first whole circuit was read as netlists, and its sign-off run on a clean
 clone was read as figures and as the waveforms of startup, ref_startup and por
 at the three corners. Cases T1 to T10 come from that run. Cases U1 to U3 come
 from a reading of the changed plan, worked by hand. The table gives each case,
-its severity, the fix and the bench figure that covers it. Section 4 of the
+its severity, the fix and the bench figure that covers it. Section 1 of the
 README gives the figures of the run that judged each fix.
 
 .. list-table::
