@@ -28,6 +28,67 @@ synchroniser, a kit clock gate and 32 kit inverters clocked at 1 MHz.
 ## 1 Results
 
 <!-- results begin: written by model/results_table.py -->
+
+The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit 1950a30 on 2026-12-23, 02:56 to 03:17 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source | State |
+|---|---|---|---|---|---|---|---|
+| efficiency | at least 15 | % | 30.32 | 32.22 | 26.76 | extracted | pass |
+| efficiency_stretch | at least 30 | % | 30.32 | - | - | extracted | stretch |
+| clamp | at most 1.9 | V | 1.698 | 1.77 | 1.598 | schematic | pass |
+| limiter_phase_margin | at least 45 | deg | 48.77 | 47.54 | 52.24 | schematic | pass |
+| function_typical | 1.2 to 1.8 | V | 1.651 | - | - | schematic | pass |
+| function | 1.2 to 1.8 | V | 1.651 | 1.737 | 1.53 | schematic | pass |
+| releases | 1 |  | 1 | 1 | 1 | schematic | pass |
+| release_time | at most 4 | us | 5.502 | 7.05 | 4.62 | schematic | pending |
+| vref_quiet | at most 6 | mV | 1.786 | 8.077 | 4.638 | schematic | pending |
+| vref_high | at most 0.63 | V | - | - | - | no value | pending |
+| vref_low | at least 0.57 | V | - | - | - | no value | pending |
+| psrr_dc | at least 40 | dB | 73.91 | 59.47 | 65.6 | schematic | pass |
+| psrr_dc_stretch | at least 50 | dB | 73.91 | - | - | schematic | stretch |
+| psrr_1mhz | at least 20 | dB | 29.44 | 27.87 | 29.2 | schematic | pass |
+| noise | printed only | uV | 532.3 | 491.2 | 582.8 | schematic | stretch |
+| phase_margin | at least 45 | deg | 57.74 | 52.6 | 66.92 | schematic | pass |
+| ref_startup | 0.57 to 0.63 | V | 0.6011 | 0.6018 | 0.5975 to 0.5978 | schematic | pass |
+| model_agreement | at most 5 | mV | - | - | - | no value | pending |
+| por_release | 0.99 to 1.17 | V | 1.079 | 1.077 | 1.079 | schematic | pass |
+| por_hysteresis | at least 50 | mV | 70.61 | 70.4 | 67.19 | schematic | pass |
+| iq | at most 1.2 | uA | 1.066 | - | - | schematic | pass |
+| logic_mismatches | at most 0 |  | - | - | - | no value | pending |
+| logic_unknowns | at most 0 |  | - | - | - | no value | pending |
+| route_violations | at most 0 |  | - | - | - | no value | pending |
+| slack_slow | at least 0 | ns | - | - | - | no value | pending |
+| slack_fast | at least 0 | ns | - | - | - | no value | pending |
+| release_vdd | at least 0.99 | V | 1.637 | 1.722 | 1.514 | schematic | pass |
+| release_vref | 0.57 to 0.63 | V | 0.5742 | 0.5733 | 0.5924 | schematic | pass |
+| ready_time | at most 3.2 | us | 5.497 | 7.043 | 4.615 | schematic | pending |
+| logic_edges | 8 |  | 8 | 6 | 8 | schematic | pending |
+| por_releases | 2 |  | 2 | 2 | 2 | schematic | pass |
+| shunt_high | at least 25 | uA | 207.8 | 36.87 | 253.3 | schematic | pass |
+| shunt_leak | at most 1 | uA | 0.01068 | 0.007246 | 0.03855 | schematic | pass |
+| shunt_idle | at most 0.1 | uA | 0.07445 | - | - | schematic | pass |
+| shunt_ramp | at most 1 | uA | 3.875e-06 | 2.011e-07 | 0.0001999 | schematic | pass |
+| ramp_release_vdd | at least 0.99 | V | 1.083 to 1.5 | 1.082 to 1.2 | 1.082 to 1.799 | schematic | pass |
+| ramp_releases | 1 |  | 1 | 1 | 1 | schematic | pass |
+| vref_at_floor | 0.57 to 0.63 | V | 0.6013 | 0.603 | 0.5969 | schematic | pass |
+| ref_settle | at most 4 | us | 5.577 | 8.686 | 8.31 | schematic | pending |
+| ramp_vref_at_release | 0.57 to 0.63 | V | 0.5797 to 0.6024 | 0.572 to 0.6032 | 0.5936 to 0.6115 | schematic | pass |
+
+Each bench's longest single run in that sign-off run, at one ngspice thread, is given below in minutes.
+
+| Bench | Minutes |
+|---|---|
+| clamp | 3.4 |
+| harvest | 1.9 |
+| iq | 0.5 |
+| limiter_loop | 0.0 |
+| loop | 0.0 |
+| por | 0.2 |
+| ref_startup | 0.5 |
+| reference | 0.0 |
+| startup | 18.7 |
+| vref | 0.6 |
+
 <!-- results end -->
 
 The start-up deck holds the four blocks, the extracted multiplier core,
