@@ -185,7 +185,7 @@ says they are from the extracted core.
    of small-signal margin. The start-up branch pulled the source gates low, so
    VREF rose within a microsecond while branch_a, which carried a 7 pF lead
    capacitor, lagged near 0.17 V. Fixed at the time by injecting into
-   branch_a. The lead capacitor and that injector are gone in the present
+   branch_a. The phase-lead capacitor and that injector are gone in the present
    design (3.8).
 
 3.3 Settling time read wrong (ref_startup)
@@ -232,7 +232,7 @@ says they are from the extracted core.
    ss_cold and ff_hot.
 
 3.8 Overshoot from a free pull on the gate (ref_startup 1 us ramp, tt)
-   With the lead and filter capacitors gone, a low-threshold NMOS pulled the
+   With the phase-lead and filter capacitors gone, a low-threshold NMOS pulled the
    source gates down until VREF passed the kick threshold. VREF lags the core
    current by about a microsecond through R2, so the gate ran far past its
    working point and VREF overshot to 1.0 to 1.4 V, and at ff_hot the kick
