@@ -15,6 +15,9 @@ BEGIN   = "<!-- results begin: written by model/results_table.py -->"
 END     = "<!-- results end -->"
 SOURCES = {"schematic": "schematic", "configured": "extracted"}
 
+# benches whose figures come from elsewhere than a netlist simulation
+BENCH_SOURCES = {"model": "model against schematic", "logic": "RTL in Icarus", "flow": "routed layout"}
+
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -70,17 +73,17 @@ def read_values(run_dir):
     return values, sources
 
 
-def bench_minutes(run_dir):
+def bench_seconds(run_dir):
     """Longest wall time of one run of each bench, from its run folder's files."""
-    minutes = {}
+    seconds = {}
     for bench in sorted(p for p in (Path(run_dir) / "spec").iterdir() if p.is_dir()):
         longest = 0.0
         for start in bench.rglob("run.log.cmd"):
             ends = [start.parent / name for name in ("run.log", "post.log") if (start.parent / name).exists()]
             if ends:
                 longest = max(longest, max(e.stat().st_mtime for e in ends) - start.stat().st_mtime)
-        minutes[bench.name] = longest / 60
-    return minutes
+        seconds[bench.name] = longest
+    return seconds
 
 
 # ----------------------------------------------------------------------------
@@ -107,10 +110,36 @@ def figure_text(numbers):
     return f"{low:.4g} to {high:.4g}"
 
 
-def table(run_dir, run_name, config):
+def duration_text(seconds):
+    return f"{seconds / 60:.1f} min" if seconds >= 60 else f"{seconds:.0f} s"
+
+
+def collect(run_dir, config):
+    """Verdict, and each row's limit, figures at each corner, source and state."""
     rows = read_rows(config)
     verdict, states = read_report(run_dir)
     values, sources = read_values(run_dir)
+    records = []
+    for name, row in rows.items():
+        bench = row["figure"].split(".", 1)[0]
+        if bench in BENCH_SOURCES and values[name]:
+            source = BENCH_SOURCES[bench]
+        else:
+            source = ", ".join(sorted(sources[name])) or "no value"
+        records.append({
+            "name":    name,
+            "about":   row.get("about", ""),
+            "limit":   limit_text(row),
+            "unit":    row.get("unit", ""),
+            "figures": [figure_text(values[name].get(corner, [])) for corner in CORNERS],
+            "source":  source,
+            "state":   "stretch" if row.get("stretch") else states.get(name, "not judged"),
+        })
+    return verdict, records
+
+
+def table(run_dir, run_name, config):
+    verdict, records = collect(run_dir, config)
     lines = [f"The table below was written by model/results_table.py from {run_name}, whose verdict "
              f"was SIGNOFF {verdict}. Where a row has several runs at a corner (ramps, supplies, "
              "mismatch samples) the range is given. A dash means no value at that corner, because "
@@ -120,17 +149,24 @@ def table(run_dir, run_name, config):
              "",
              "| Row | Limit | Unit | tt | ss_cold | ff_hot | Source | State |",
              "|---|---|---|---|---|---|---|---|"]
-    for name, row in rows.items():
-        state = "stretch" if row.get("stretch") else states.get(name, "not judged")
-        source = ", ".join(sorted(sources[name])) or "no value"
-        cells = [figure_text(values[name].get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {source} | {state} |")
+    for record in records:
+        lines.append(f"| {record['name']} | {record['limit']} | {record['unit']} | "
+                     + " | ".join(record["figures"]) + f" | {record['source']} | {record['state']} |")
     lines += ["", "Each bench's longest single run in that sign-off run, at one ngspice thread, "
-              "is given below in minutes.", "", "| Bench | Minutes |", "|---|---|"]
-    for bench, minutes in bench_minutes(run_dir).items():
-        lines.append(f"| {bench} | {minutes:.1f} |")
+              "is given below.", "", "| Bench | Longest run |", "|---|---|"]
+    for bench, seconds in bench_seconds(run_dir).items():
+        lines.append(f"| {bench} | {duration_text(seconds)} |")
     return "\n".join(lines)
+
+
+def replace_between(path, begin, end, body):
+    """Write body between two marker lines of a document, keeping the rest."""
+    text = Path(path).read_text()
+    if begin not in text or end not in text:
+        raise ValueError(f"{path} has no results markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    Path(path).write_text(head + begin + "\n\n" + body + "\n\n" + end + tail)
 
 
 def main(argv):
@@ -140,12 +176,7 @@ def main(argv):
     run_dir, run_name, config, readme = Path(argv[1]), argv[2], Path(argv[3]), Path(argv[4])
     if not run_name.strip():
         raise ValueError("the run must be named")
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        raise ValueError(f"{readme} has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n\n" + table(run_dir, run_name, config) + "\n\n" + END + tail)
+    replace_between(readme, BEGIN, END, table(run_dir, run_name, config))
     print(f"wrote the results table of {run_dir} into {readme}")
     return 0
 

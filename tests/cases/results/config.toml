@@ -20,3 +20,9 @@ name    = "efficiency_stretch"
 figure  = "harvest.efficiency_pct"
 min     = 30
 stretch = true
+
+[[spec]]
+name   = "model_agreement"
+figure = "model.agreement_mv"
+max    = 5
+unit   = "mV"

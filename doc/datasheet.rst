@@ -1,0 +1,125 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst
+.. nerith supply and reference IP datasheet
+.. ----------------------------------------------------------------------------
+
+==================================================
+nerith: RF-to-DC supply and 0.6 V reference, SKY130
+==================================================
+
+1 Description
+=============
+
+nerith is the supply front end of a passive UHF RFID tag in sky130A. A
+three-stage CMOS voltage multiplier with self threshold cancellation turns
+the 900 MHz carrier into VDD on a 20 pF storage capacitor. A diode-referenced
+shunt limiter holds VDD below 1.9 V at high field. A Banba current-mode
+bandgap gives a 0.6 V reference (VREF), a 50 nA bias current (IBIAS) and a
+ready flag (READY), and a power-on reset compares a divided VDD with VREF and
+releases POR_N to the tag's logic at 1.08 V, with 70 mV of hysteresis.
+
+Each block is a hand-written SPICE subcircuit in ``cells/``. The multiplier
+core is drawn (``layout/multiplier.py``) and is simulated from its extracted
+netlist in every bench that holds it. The limiter, bandgap and reset are
+simulated from their schematics with estimated wire loads. The reference is
+untrimmed, so every VREF figure below is stated before trim.
+
+2 Pins
+======
+
+The top level, ``cells/nerith.spice``, has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - RF
+     - input
+     - 900 MHz carrier from the antenna's L-match
+   * - VDD
+     - output
+     - harvested supply, 1.2 to 1.8 V in operation, to the storage capacitor and the tag's logic
+   * - VREF
+     - output
+     - 0.6 V reference, high impedance (2 Mohm filter), for gates only
+   * - POR_N
+     - output
+     - reset to the logic, low while asserted, CMOS on VDD
+   * - VSS
+     - ground
+     - substrate and return
+
+IBIAS and READY run between the bandgap and the reset inside the IP. READY is
+low at every supply below the reference's floor and rises once the start-up
+has let go, a timer that tracks the loop has run out and VDD has the reset's
+headroom. POR_N stays low while READY is low.
+
+3 Operating conditions
+======================
+
+The figures of section 4 hold under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Carrier
+     - 900 MHz, from a 50 ohm source through a lumped L-match (107.3 nH with a Q of 30, 0.182 pF), fitted at tt for -13 dBm on the extracted core and held fixed
+   * - Available power
+     - -13 dBm for the efficiency row, -10 dBm for start-up, up to 0 dBm for the clamp
+   * - Supply (VDD)
+     - 1.2 to 1.8 V, harvested and limited
+   * - Temperature
+     - 0 to 70 C
+   * - Load
+     - 20 pF storage (kit MIM capacitors), and the tag's logic (core_load, clocked at 1 MHz)
+   * - Corners
+     - tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors), ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors)
+
+4 Electrical characteristics
+============================
+
+.. characteristics begin: written by model/datasheet.py
+
+.. characteristics end
+
+5 Typical curves
+================
+
+5.1 Efficiency against available power
+--------------------------------------
+
+.. figure:: efficiency.png
+
+5.2 VREF against temperature
+----------------------------
+
+.. figure:: vref_temperature.png
+
+5.3 Start-up from zero at typical
+---------------------------------
+
+.. figure:: startup_tt.png
+
+5.4 Limiter current against VDD
+-------------------------------
+
+.. figure:: limiter_current.png
+
+5.5 Drawn multiplier core
+-------------------------
+
+.. figure:: multiplier_layout.png
+
+   The drawn core, written by ``make layout_png`` (``layout/plot.py``) from
+   the GDS that ``make layout`` writes. The layout is described in the
+   multiplier layout document.
+
+6 Reference accuracy and noise
+==============================
+
+7 Open items
+============
