@@ -14,7 +14,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist layout layout_png match gmid test signoff signoff_multiplier readme crossings clean
+.PHONY: all startup netlist layout layout_png match gmid test signoff signoff_multiplier readme datasheet crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -88,6 +88,14 @@ signoff_multiplier: layout
 # README results table from the last whole sign-off run, named by RUN
 readme:
 	$(PYTHON) model/results_table.py build/signoff/nerith "$(RUN)" signoff/nerith.toml README.md
+
+# Datasheet table and curves from the last whole sign-off run, named by RUN
+RUN_DIR = build/signoff/nerith
+
+datasheet:
+	$(PYTHON) model/datasheet.py $(RUN_DIR) "$(RUN)" signoff/nerith.toml doc/datasheet.rst
+	$(PYTHON) model/plot_startup.py $(RUN_DIR)/spec/startup/tt/startup.dat doc/startup_tt.png "start-up at tt, schematic with extracted multiplier, $(RUN)"
+	$(PYTHON) model/plot_vref.py $(RUN_DIR) doc/vref_temperature.png "$(RUN)"
 
 # ----------------------------------------------------------------------------
 # Crossings of the specified ranges, outside CI

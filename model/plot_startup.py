@@ -17,8 +17,8 @@ from measure import read_wrdata
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot_startup.py startup.dat OUT.png", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: plot_startup.py startup.dat OUT.png [TITLE]", file=sys.stderr)
         return 2
     time, waves = read_wrdata(argv[1], ["vdd", "vref", "por_n", "act", "ready"])
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -32,6 +32,8 @@ def main(argv):
     axis.set_xlim(time_us[0], time_us[-1])
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)
+    if len(argv) == 4:
+        axis.set_title(argv[3], fontsize=8)
     figure.tight_layout()
     Path(argv[2]).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(argv[2])
