@@ -14,7 +14,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist layout layout_png match gmid test signoff signoff_multiplier readme crossings clean
+.PHONY: all startup netlist logic flow layout layout_png match gmid test signoff signoff_multiplier readme crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -43,6 +43,18 @@ build/digital/core_load.spice: digital/core_load.sv digital/synth.tcl digital/ne
 	mkdir -p build/digital
 	LIBERTY=$(LIBERTY) OUT_DIR=build/digital TMPDIR=/tmp yosys -q -l build/digital/synth.log -c digital/synth.tcl
 	$(PYTHON) digital/netlist.py build/digital/core_load.json $(KIT_SPICE) core_load $@
+
+# ----------------------------------------------------------------------------
+# Logic benches and the stock flow
+# ----------------------------------------------------------------------------
+
+# core_load in Icarus, RTL and gates against its model
+logic:
+	$(PYTHON) digital/logic.py --out build/logic
+
+# core_load through the stock OpenROAD flow, in build/flow
+flow:
+	digital/flow.sh
 
 # ----------------------------------------------------------------------------
 # Multiplier layout and its picture

@@ -149,6 +149,8 @@ The other targets are listed below.
 
 | Target | Result |
 |---|---|
+| `make logic` | core_load's reset test and self-checking bench in Icarus, RTL and gates, in build/logic/ |
+| `make flow` | core_load through the stock OpenROAD flow at the slow and fast corners, in build/flow/ |
 | `make layout` | build/layout/multiplier.gds from layout/multiplier.py |
 | `make layout_png` | doc/multiplier_layout.png from that GDS |
 | `make signoff_multiplier` | DRC, LVS, extraction and efficiency of the drawn core alone |
@@ -163,7 +165,7 @@ The other targets are listed below.
 |---|---|
 | cells/ | one block a file, and nerith.spice |
 | benches/ | one ngspice deck a bench, the source and storage parts, post scripts |
-| digital/ | core_load.sv, its synthesis script and netlister |
+| digital/ | core_load.sv, its model and testbenches, its synthesis script and netlister, the flow's script and configuration |
 | layout/ | gdstk script of the multiplier core and its picture |
 | model/ | gm/ID sweep, L-match fit, start-up plot, results table |
 | signoff/ | configurations, the copied limits, pending |
