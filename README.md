@@ -127,8 +127,9 @@ estimated wire loads.
 
 ## 3 Set-up and use
 
-The tools needed are ngspice, Yosys with read_slang, GNU make, Python 3 with
-the packages of requirements.txt, the sky130A kit under `PDK_ROOT`, and
+The tools needed are ngspice, Yosys with read_slang, Icarus Verilog,
+OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, GNU make, Python 3
+with the packages of requirements.txt, the sky130A kit under `PDK_ROOT`, and
 `signoff`, the project's sign-off command. Two commands do all the set-up on
 a fresh machine:
 
