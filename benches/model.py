@@ -20,8 +20,9 @@ TEMPERATURES  = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 
 EMITTER_SWEEP = (0.25, 0.95, 1e-3)
 GATE_SPAN     = (0.95, 0.15, 1e-3)     # below VDD
 SOURCE_DRAINS = (0.40, 0.60, 0.80)
-DIFF_SWEEP    = (-6e-3, 6e-3, 0.025e-3)
-CM_SWEEP      = (0.40, 0.85, 0.05)
+DIFF_SWEEP    = (-6e-3, 6e-3, 0.05e-3)
+CM_SWEEP      = (0.45, 0.80, 0.05)
+OTA_LOADS     = ("bare", "loaded")
 SAMPLES       = 40
 PARALLEL_RUNS = 3
 RUN_MINUTES   = 5
@@ -139,15 +140,23 @@ def ota_lines(suffix, in_a, in_b, output):
             mos(f"xload_out{suffix}", output, f"mirror{suffix}", f"degen_out{suffix}", "vdd", ref.LOAD)]
 
 
-def ota_deck(header, netlist, supply):
-    lines = [preamble("model OTA: output against input difference and common mode", header, netlist),
+def ota_deck(header, netlist, supply, load):
+    """The OTA alone, or loaded by the released start-up devices on its output."""
+    lines = [preamble(f"model OTA, {load}: output against input difference and common mode", header, netlist),
              f"vsupply vdd 0 dc {supply:g}",
              "vcm in_b 0 dc 0.6",
              "vdiff in_a in_b dc 0"]
     lines += ota_lines("", "in_a", "in_b", "out")
+    if load == "loaded":
+        lines += ["vkick kick 0 dc 0",
+                  mos("xstart", "out", "kick", "start_s", "0", ref.START),
+                  resistor("xstart_res", "start_s", "0", "0", ref.START_RES),
+                  mos("xclamp", "clamp", "clamp", "vdd", "vdd", ref.CLAMP),
+                  mos("xclamp_p", "out", "vdd", "clamp", "vdd", ref.CLAMP_P),
+                  mos("xclamp_n", "out", "kick", "clamp", "0", ref.CLAMP_N)]
     lines += [".control"]
     lines += temperature_loop([f"dc vdiff {sweep_text(*DIFF_SWEEP)} vcm {sweep_text(*CM_SWEEP)}",
-                               "wrdata ota_{tag}.dat v(out)"])
+                               f"wrdata ota_{load}_{{tag}}.dat v(out)"])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -162,32 +171,34 @@ xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   a
 """
 
 
-def settle_measures(end_from, end_to, before_from, before_to):
-    return [f"meas tran vref_end avg v(vref) from={end_from} to={end_to}",
-            f"meas tran vref_before avg v(vref) from={before_from} to={before_to}",
-            f"meas tran supply_end avg i(vsupply) from={end_from} to={end_to}",
-            f"meas tran ready_end avg v(ready) from={end_from} to={end_to}",
-            f"meas tran vdd_end avg v(vdd) from={end_from} to={end_to}"]
+def hints(supply):
+    return f"""* Hints as in the reference bench, to keep the reset divider off a false
+* operating point of thousands of volts.
+.nodeset v(vref)=0.6 v(ibias)=0.5 v(xbandgap.gate)={supply - 0.55:.4g} v(xpor.tap)={0.595 * supply:.4g}
+.nodeset v(xbandgap.branch_a)=0.6 v(xbandgap.branch_b)=0.6 v(xbandgap.emitter_b)=0.55
+.nodeset v(xbandgap.tail)=0.1 v(xbandgap.mirror)={supply - 0.56:.4g} v(xbandgap.bias_n)=0.54
+.nodeset v(xpor.upper1)={supply:.4g} v(xpor.upper2)={supply * 37 / 42:.4g} v(xpor.upper3)={supply * 32 / 42:.4g}
+.nodeset v(xpor.upper4)={supply * 27 / 42:.4g} v(xpor.lower1)={supply * 20 / 42:.4g} v(xpor.lower2)={supply * 15 / 42:.4g}
+.nodeset v(xpor.lower3)={supply * 10 / 42:.4g} v(xpor.lower4)={supply * 5 / 42:.4g}
+"""
 
 
 def bandgap_deck(header, netlist, supply):
+    """Operating point of the loaded bandgap at each temperature.
+
+    The operating point is taken rather than the end of a start-up
+    transient, because the released clamp node charges by leakage alone and
+    at ff_hot and 70 C still moves VREF by about 0.8 mV from 16 to 50 us."""
     lines = [preamble("model bandgap: VREF loaded by the reset over temperature", header, netlist),
-             "* 2 us ramp from zero, as in the vref bench",
-             f"vsupply supply 0 pwl(0 0 2u {supply:g})",
+             f"vsupply supply 0 dc {supply:g}",
              "rsupply supply vdd 10",
              BANDGAP_LOADED,
-             ".control",
-             "save v(vref) v(ready) v(vdd) i(vsupply)"]
-
-    # A bandgap still moving at 16 us runs again to 40 us, as in the vref bench.
+             hints(supply),
+             ".control"]
     for celsius in TEMPERATURES:
-        lines += [f"option temp={celsius:g}", "tran 20n 16u uic"]
-        lines += settle_measures("15u", "16u", "13u", "14u")
-        lines += ["if abs(vref_end - vref_before) gt 1m", "  destroy all", "  tran 20n 40u uic"]
-        lines += ["  " + line for line in settle_measures("39u", "40u", "37u", "38u")]
-        lines += ["end",
-                  f"echo \"bandgap_point {celsius:g} $&vref_end $&vref_before $&supply_end "
-                  "$&ready_end $&vdd_end\"",
+        lines += [f"option temp={celsius:g}",
+                  "op",
+                  f"echo \"bandgap_point {celsius:g} $&v(vref) $&i(vsupply) $&v(ready) $&v(vdd)\"",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -198,15 +209,7 @@ def noise_deck(header, netlist, supply):
 vsupply supply 0 dc {supply:g} ac 1
 rsupply supply vdd 10
 {BANDGAP_LOADED}
-* Hints as in the reference bench, to keep the reset divider off a false
-* operating point of thousands of volts.
-.nodeset v(vref)=0.6 v(ibias)=0.5 v(xbandgap.gate)={supply - 0.55:.4g} v(xpor.tap)={0.595 * supply:.4g}
-.nodeset v(xbandgap.branch_a)=0.6 v(xbandgap.branch_b)=0.6 v(xbandgap.emitter_b)=0.55
-.nodeset v(xbandgap.tail)=0.1 v(xbandgap.mirror)={supply - 0.56:.4g} v(xbandgap.bias_n)=0.54
-.nodeset v(xpor.upper1)={supply:.4g} v(xpor.upper2)={supply * 37 / 42:.4g} v(xpor.upper3)={supply * 32 / 42:.4g}
-.nodeset v(xpor.upper4)={supply * 27 / 42:.4g} v(xpor.lower1)={supply * 20 / 42:.4g} v(xpor.lower2)={supply * 15 / 42:.4g}
-.nodeset v(xpor.lower3)={supply * 10 / 42:.4g} v(xpor.lower4)={supply * 5 / 42:.4g}
-
+{hints(supply)}
 .control
 op
 let supply_ua = -1e6 * i(vsupply)
@@ -307,33 +310,31 @@ def read_columns(path, vectors, rows):
 
 
 def read_bandgap_points(log, temperatures):
-    """VREF, drift, supply current, READY and VDD at each temperature of the run."""
+    """VREF, supply current, READY and VDD at each temperature of the run."""
     rows = []
     for line in log.splitlines():
         if not line.startswith("bandgap_point"):
             continue
         fields = line.split()[1:]
-        if len(fields) != 6:
+        if len(fields) != 5:
             raise ValueError(f"bandgap point with {len(fields)} fields: {line!r}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
             raise ValueError(f"unparsed bandgap point: {line!r}") from None
-    rows = np.array(rows).reshape(-1, 6)
+    rows = np.array(rows).reshape(-1, 5)
     if len(rows) != len(temperatures) or not np.allclose(rows[:, 0], temperatures):
         raise ValueError(f"{len(rows)} bandgap points for {len(temperatures)} temperatures")
-    return {"celsius": rows[:, 0], "vref": rows[:, 1], "drift_mv": 1e3 * np.abs(rows[:, 1] - rows[:, 2]),
-            "supply_ua": -1e6 * rows[:, 3], "ready": rows[:, 4], "vdd": rows[:, 5]}
+    return {"celsius": rows[:, 0], "vref": rows[:, 1], "supply_ua": -1e6 * rows[:, 2],
+            "ready": rows[:, 3], "vdd": rows[:, 4]}
 
 
 def check_bandgap_points(points):
-    """A false operating point, a VREF still moving or READY low voids the run."""
+    """A false operating point or READY low voids the run."""
     if np.any(points["supply_ua"] < 0.2) or np.any(points["supply_ua"] > 10):
         raise ValueError("supply current outside 0.2 to 10 uA, false operating point")
-    if np.any(points["drift_mv"] > 1):
-        raise ValueError("VREF still moves by more than 1 mV at the end of a run")
     if np.any(points["ready"] < 0.9 * points["vdd"]):
-        raise ValueError("READY low at the end of a run")
+        raise ValueError("READY low at an operating point")
 
 
 def read_tagged(log, name):
@@ -411,10 +412,13 @@ class Tables:
 
         self.diff = sweep(*DIFF_SWEEP)
         self.cm = sweep(*CM_SWEEP)
-        scale, out = read_columns(run_dir / f"ota_{tag(celsius)}.dat", 1, len(self.diff) * len(self.cm))
-        if not np.allclose(scale.reshape(len(self.cm), len(self.diff)), self.diff[None, :], atol=1e-9):
-            raise ValueError(f"ota_{tag(celsius)}.dat has the wrong input sweep")
-        self.ota = out[:, 0].reshape(len(self.cm), len(self.diff))
+        self.ota = {}
+        for load in OTA_LOADS:
+            name = f"ota_{load}_{tag(celsius)}.dat"
+            scale, out = read_columns(run_dir / name, 1, len(self.diff) * len(self.cm))
+            if not np.allclose(scale.reshape(len(self.cm), len(self.diff)), self.diff[None, :], atol=1e-9):
+                raise ValueError(f"{name} has the wrong input sweep")
+            self.ota[load] = out[:, 0].reshape(len(self.cm), len(self.diff))
 
     def source_current(self, v_gate, v_drain):
         at_gate = [np.interp(v_gate, self.gate, curve) for curve in self.source]
@@ -424,14 +428,22 @@ class Tables:
         curve = [np.interp(v_drain, SOURCE_DRAINS, column) for column in self.source.T]
         return crossing(self.gate, np.log(curve), np.log(current))
 
-    def ota_offset(self, v_cm, v_out):
+    def ota_offset(self, v_cm, v_out, load):
         """Input difference (a less b) at which the OTA output sits at v_out, and the gain there."""
         if not self.cm[0] <= v_cm <= self.cm[-1]:
             raise ValueError(f"OTA common mode {v_cm:.4g} V is outside the table")
-        offsets = np.array([crossing(self.diff, curve, v_out) for curve in self.ota])
-        gains = np.array([-np.interp(offset, self.diff, np.gradient(curve, self.diff))
-                          for offset, curve in zip(offsets, self.ota)])
-        return np.interp(v_cm, self.cm, offsets), np.interp(v_cm, self.cm, gains)
+
+        # Only the two common-mode rows around v_cm are read, because the
+        # outer rows leave the OTA's range at 1.2 V.
+        k = min(int(np.searchsorted(self.cm, v_cm, side="right")) - 1, len(self.cm) - 2)
+        share = (v_cm - self.cm[k]) / (self.cm[k + 1] - self.cm[k])
+        offsets, gains = [], []
+        for curve in self.ota[load][k:k + 2]:
+            offset = crossing(self.diff, curve, v_out)
+            offsets.append(offset)
+            gains.append(-np.interp(offset, self.diff, np.gradient(curve, self.diff)))
+        return ((1 - share) * offsets[0] + share * offsets[1],
+                (1 - share) * gains[0] + share * gains[1])
 
 
 def crossing(x, y, level):
@@ -463,11 +475,12 @@ def model_point(tables, passes=3):
         i_a = tables.source_current(v_gate, v_a)
         source_b = tables.source_current(v_gate, v_a - offset) / i_a - 1
         source_ref = tables.source_current(v_gate, vref) / i_a - 1
-        offset, gain = tables.ota_offset(v_a - offset, v_gate)
-        terms = ref.vref_terms(core, gains, offset, source_b, source_ref, tables.i_reset)
+        bare, gain = tables.ota_offset(v_a - offset, v_gate, "bare")
+        offset, _ = tables.ota_offset(v_a - offset, v_gate, "loaded")
+        terms = ref.vref_terms(gains, bare, offset - bare, source_b, source_ref, tables.i_reset)
         vref = ref.model_vref(core, terms)
         current = core.i_branch + (vref - core.vref) / core.r2
-    return {"core": core, "gains": gains, "terms": terms, "vref": vref, "offset": offset,
+    return {"core": core, "gains": gains, "terms": terms, "vref": vref, "offset": bare,
             "ota_gain": gain, "v_gate": v_gate, "v_a": v_a, "i_e": core.i_e,
             "delta_v_eb": core.delta_v_eb, "current": current}
 
@@ -526,8 +539,9 @@ def main():
     (run_dir / ".spiceinit").write_text(SPICEINIT)
 
     # block and bandgap runs
-    decks = {"bandgap": bandgap_deck(header, netlist, supply),
-             "ota": ota_deck(header, netlist, supply),
+    decks = {"ota_bare": ota_deck(header, netlist, supply, "bare"),
+             "ota_loaded": ota_deck(header, netlist, supply, "loaded"),
+             "bandgap": bandgap_deck(header, netlist, supply),
              "source": source_deck(header, netlist, supply),
              "devices": devices_deck(header, netlist, supply),
              "noise": noise_deck(header, netlist, supply)}
@@ -576,6 +590,7 @@ def main():
     figure("r0_mohm", 1e-6 * core.r0)
     figure("r2_mohm", 1e-6 * core.r2)
     figure("offset_term_mv", 1e3 * point["terms"]["offset"])
+    figure("leakage_term_mv", 1e3 * point["terms"]["leakage"])
     figure("source_term_mv", 1e3 * point["terms"]["sources"])
     figure("reset_term_uv", 1e6 * point["terms"]["reset"])
     figure("ota_offset_mv", 1e3 * point["offset"])

@@ -50,6 +50,11 @@ TAIL         = Resistor(w=0.69, l=117.2)
 LOAD         = Mos("sky130_fd_pr__pfet_01v8_lvt", w=6, l=2)
 LOAD_DEGEN   = Resistor(w=0.69, l=263.11)
 RESET_INPUT  = Mos("sky130_fd_pr__nfet_01v8_lvt", w=4, l=2)    # xpair_ref of cells/por.spice
+START        = Mos("sky130_fd_pr__nfet_01v8_lvt", w=0.42, l=1)
+START_RES    = Resistor(w=0.35, l=67.8)
+CLAMP        = Mos("sky130_fd_pr__pfet_01v8_lvt", w=20, l=8)
+CLAMP_P      = Mos("sky130_fd_pr__pfet_01v8_lvt", w=2, l=1)
+CLAMP_N      = Mos("sky130_fd_pr__nfet_01v8_lvt", w=2, l=1)
 
 
 def thermal_voltage(celsius):
@@ -197,12 +202,14 @@ def error_gains(core, r_filter):
     return {name: gains[name] for name in ERRORS}
 
 
-def vref_terms(core, gains, offset, source_b, source_ref, reset_current):
+def vref_terms(gains, offset, leakage, source_b, source_ref, reset_current):
     """Systematic VREF terms beside the Banba value, in V.
 
-    source_b and source_ref are the currents of those sources relative to
-    source a at the same gate, less one."""
+    offset is the bare OTA's own, leakage the further offset that the
+    released start-up devices on its output cause, and source_b and
+    source_ref are those sources' currents relative to source a, less one."""
     return {"offset":  gains["offset"] * offset,
+            "leakage": gains["offset"] * leakage,
             "sources": gains["source_b"] * source_b + gains["source_ref"] * source_ref,
             "reset":   gains["reset_current"] * reset_current}
 
