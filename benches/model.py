@@ -23,6 +23,7 @@ SOURCE_DRAINS = (0.40, 0.60, 0.80)
 DIFF_SWEEP    = (-6e-3, 6e-3, 0.05e-3)
 CM_SWEEP      = (0.45, 0.80, 0.05)
 OTA_LOADS     = ("bare", "loaded")
+TRANSFER_POINTS = 121     # 10 Hz to 10 MHz, 20 a decade
 SAMPLES       = 40
 PARALLEL_RUNS = 3
 RUN_MINUTES   = 5
@@ -204,11 +205,31 @@ def bandgap_deck(header, netlist, supply):
     return "\n".join(lines)
 
 
+# A unit current across each core resistor, from the node to the other end,
+# for the thermal noise that ngspice does not give res_xhigh_po's body.
+RESISTOR_PROBES = {"r1_a":   ("xbandgap.branch_a", "0"),
+                   "r1_b":   ("xbandgap.branch_b", "0"),
+                   "r0":     ("xbandgap.branch_b", "xbandgap.emitter_b"),
+                   "r2":     ("xbandgap.vcore", "0"),
+                   "filter": ("xbandgap.vcore", "vref")}
+
+
 def noise_deck(header, netlist, supply):
+    probes = "\n".join(f"iprobe_{name} {plus} {minus} dc 0 ac 0"
+                        for name, (plus, minus) in RESISTOR_PROBES.items())
+    transfers = []
+    for name in RESISTOR_PROBES:
+        transfers += [f"alter @iprobe_{name}[acmag]=1",
+                      "ac dec 20 10 10meg",
+                      f"wrdata transfer_{name}.dat v(vref)",
+                      f"alter @iprobe_{name}[acmag]=0",
+                      "destroy all"]
+    transfers = "\n".join(transfers)
     return f"""{preamble("model noise: bandgap output noise by device", header, netlist)}
 vsupply supply 0 dc {supply:g} ac 1
 rsupply supply vdd 10
 {BANDGAP_LOADED}
+{probes}
 {hints(supply)}
 .control
 op
@@ -218,6 +239,9 @@ echo "noise_vref $&v(vref)"
 noise v(vref) vsupply dec 20 10 10meg 1
 setplot noise2
 print all
+destroy all
+alter @vsupply[acmag]=0
+{transfers}
 .endc
 .end
 """
@@ -284,8 +308,8 @@ def run_deck(run_dir, name, text):
 # Output parsing
 # ----------------------------------------------------------------------------
 
-def read_columns(path, vectors, rows):
-    """Scale and a [rows, vectors] array from an ngspice wrdata file."""
+def read_rows(path, columns, rows):
+    """A [rows, columns] array of numbers from an ngspice wrdata file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -296,17 +320,31 @@ def read_columns(path, vectors, rows):
             values = [float(field) for field in line.split()]
         except ValueError:
             raise ValueError(f"{path}:{number}: unparsed line") from None
-        if len(values) != 2 * vectors:
-            raise ValueError(f"{path}:{number}: {len(values)} columns, expected {2 * vectors}")
+        if len(values) != columns:
+            raise ValueError(f"{path}:{number}: {len(values)} columns, expected {columns}")
         data.append(values)
     if len(data) != rows:
         raise ValueError(f"{path}: {len(data)} rows, expected {rows}")
     data = np.array(data)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path} holds values that are not finite")
+    return data
+
+
+def read_columns(path, vectors, rows):
+    """Scale and a [rows, vectors] array of real vectors."""
+    data = read_rows(path, 2 * vectors, rows)
     if not np.all(data[:, 0::2] == data[:, [0]]):
         raise ValueError(f"{path} does not share one scale")
     return data[:, 0], data[:, 1::2]
+
+
+def read_transfer(path, rows):
+    """Frequency and complex values of one vector of an ac run."""
+    data = read_rows(path, 3, rows)
+    if np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path} has no rising frequency scale")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
 def read_bandgap_points(log, temperatures):
@@ -373,6 +411,17 @@ def read_noise(log):
     if not instances:
         raise ValueError("the log holds no device noise")
     return total, {path: np.sqrt(power) for path, power in instances.items()}
+
+
+def resistor_noise(run_dir, resistances, celsius):
+    """Thermal noise each core resistor would add at VREF, 4kT/R through its transfer, in V rms."""
+    kelvin = celsius + ref.KELVIN
+    result = {}
+    for name in RESISTOR_PROBES:
+        frequency, transfer = read_transfer(run_dir / f"transfer_{name}.dat", TRANSFER_POINTS)
+        density = 4 * ref.BOLTZMANN * kelvin / resistances[name] * np.abs(transfer) ** 2
+        result[name] = np.sqrt(np.sum(np.diff(frequency) * (density[1:] + density[:-1]) / 2))
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -571,6 +620,10 @@ def main():
         raise ValueError(f"noise run at {noise_supply:.3g} uA of supply, a false operating point")
     total, contributions = read_noise(logs["noise"])
     groups = ref.group_noise(contributions, total)
+    tables = Tables(run_dir, corner_celsius, supply)
+    resistances = {"r1_a": tables.r1, "r1_b": tables.r1, "r0": tables.r0, "r2": tables.r2,
+                   "filter": tables.r_filter}
+    thermal = resistor_noise(run_dir, resistances, corner_celsius)
 
     # figures
     core = point["core"]
@@ -608,6 +661,9 @@ def main():
     figure("noise_uvrms", 1e6 * total)
     for name, value in sorted(groups.items()):
         figure(f"noise_{name}_uvrms", 1e6 * value)
+    for name, value in thermal.items():
+        figure(f"thermal_{name}_uvrms", 1e6 * value)
+    figure("noise_with_thermal_uvrms", 1e6 * np.sqrt(total ** 2 + sum(value ** 2 for value in thermal.values())))
     return 0
 
 

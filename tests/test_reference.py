@@ -1,0 +1,263 @@
+# ----------------------------------------------------------------------------
+# test_reference.py
+# Known-answer tests of the VREF model and its bench
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import reference as ref
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+R1_OHM     = 10.57e6
+R0_OHM     = 0.8675e6
+R2_OHM     = 4.98e6
+R_FILTER   = 1.5e6
+SATURATION = 1e-17
+
+
+def ideal_pnp(celsius=27.0, saturation=SATURATION):
+    v_eb = np.arange(0.30, 0.75, 1e-3)
+    return ref.Pnp(v_eb, saturation * np.exp(v_eb / ref.thermal_voltage(celsius)))
+
+
+def exact_vref(pnp, errors):
+    """VREF from the loop's own equations, solved without linearising."""
+    value = {name: errors.get(name, 0.0) for name in ref.ERRORS}
+    ratio_b = (1 + value["source_b"]) / (1 + value["source_a"])
+    ratio_ref = (1 + value["source_ref"]) / (1 + value["source_a"])
+
+    def branch(i_e1):
+        v_a = pnp.v_eb(i_e1) + value["v_eb1"]
+        current = v_a / (R1_OHM * (1 + value["r1_a"])) + i_e1
+        v_b = v_a - value["offset"]
+        i_e2 = current * ratio_b - v_b / (R1_OHM * (1 + value["r1_b"]))
+        return current, v_b, i_e2
+
+    def residual(i_e1):
+        _, v_b, i_e2 = branch(i_e1)
+        return pnp.v_eb(i_e2 / ref.N_RATIO) + value["v_eb2"] + i_e2 * R0_OHM * (1 + value["r0"]) - v_b
+
+    i_e = ref.ptat_fixed_point(pnp, R0_OHM)
+    current, _, _ = branch(brentq(residual, 0.8 * i_e, 1.25 * i_e, xtol=1e-20, rtol=1e-14))
+    return R2_OHM * (1 + value["r2"]) * current * ratio_ref
+
+
+# ----------------------------------------------------------------------------
+# Banba equations
+# ----------------------------------------------------------------------------
+
+def test_delta_veb_of_an_ideal_pnp_is_vt_ln8():
+    pnp = ideal_pnp()
+    for current in (20e-9, 60e-9, 200e-9):
+        assert ref.delta_v_eb(pnp, current) == pytest.approx(ref.thermal_voltage(27) * np.log(8), rel=1e-4)
+
+
+def test_ptat_term_is_vt_ln8_over_r0():
+    core = ref.banba_core(ideal_pnp(), R1_OHM, R0_OHM, R2_OHM)
+    vt_ln8 = ref.thermal_voltage(27) * np.log(8)
+    assert core.i_e == pytest.approx(vt_ln8 / R0_OHM, rel=1e-4)
+    assert core.ptat == pytest.approx(R2_OHM * vt_ln8 / R0_OHM, rel=1e-4)
+
+
+def test_veb_slope_of_minus_2mv_per_kelvin_gives_the_ctat_term():
+    celsius = np.array([0.0, 70.0])
+    v_eb1 = 0.66 - 2e-3 * celsius
+    ctat = R2_OHM * ref.ctat_current(v_eb1, R1_OHM)
+    slope = (ctat[1] - ctat[0]) / 70
+    assert slope == pytest.approx(-2e-3 * R2_OHM / R1_OHM, rel=1e-9)
+    assert slope < 0
+
+
+def test_banba_vref_sums_ctat_and_ptat():
+    vref = ref.banba_vref(0.6, 0.054, R1_OHM, R0_OHM, R2_OHM)
+    assert vref == pytest.approx(R2_OHM * (0.6 / R1_OHM + 0.054 / R0_OHM))
+
+
+def test_doubled_r2_doubles_vref():
+    pnp = ideal_pnp()
+    single = ref.banba_core(pnp, R1_OHM, R0_OHM, R2_OHM)
+    double = ref.banba_core(pnp, R1_OHM, R0_OHM, 2 * R2_OHM)
+    assert double.vref == pytest.approx(2 * single.vref, rel=1e-12)
+    assert exact_vref(pnp, {"r2": 1.0}) == pytest.approx(2 * exact_vref(pnp, {}), rel=1e-9)
+
+
+def test_core_lands_near_600mv_with_the_design_ratios():
+    core = ref.banba_core(ideal_pnp(), R1_OHM, R0_OHM, R2_OHM)
+    assert 0.5 < core.vref < 0.7
+    assert core.vref == pytest.approx(exact_vref(ideal_pnp(), {}), rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Error terms
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, step", [
+    ("offset", 1e-5), ("v_eb1", 1e-5), ("v_eb2", 1e-5),
+    ("r1_a", 1e-4), ("r1_b", 1e-4), ("r0", 1e-4), ("r2", 1e-4),
+    ("source_a", 1e-4), ("source_b", 1e-4), ("source_ref", 1e-4)])
+def test_each_gain_matches_the_exact_loop(name, step):
+    pnp = ideal_pnp()
+    gains = ref.error_gains(ref.banba_core(pnp, R1_OHM, R0_OHM, R2_OHM), R_FILTER)
+    slope = (exact_vref(pnp, {name: step}) - exact_vref(pnp, {name: -step})) / (2 * step)
+    assert gains[name] == pytest.approx(slope, rel=0.01, abs=1e-4)
+
+
+def test_offset_gain_is_about_6p7_and_lowers_vref():
+    core = ref.banba_core(ideal_pnp(), R1_OHM, R0_OHM, R2_OHM)
+    gain = ref.error_gains(core, R_FILTER)["offset"]
+    r_e = ref.thermal_voltage(27) / core.i_e
+    expected = R2_OHM / R0_OHM * (1 + r_e / R1_OHM) * (1 + (R0_OHM + r_e) / R1_OHM)
+    assert gain == pytest.approx(-expected, rel=1e-3)
+    assert 6 < -gain < 7.5
+
+
+def test_reset_current_comes_off_vref_through_r2_and_the_filter():
+    core = ref.banba_core(ideal_pnp(), R1_OHM, R0_OHM, R2_OHM)
+    gains = ref.error_gains(core, R_FILTER)
+    terms = ref.vref_terms(gains, 0.0, 0.0, 0.0, 0.0, 1e-9)
+    assert terms["reset"] == pytest.approx(-1e-9 * (R2_OHM + R_FILTER))
+    assert ref.model_vref(core, terms) == pytest.approx(core.vref - 1e-9 * (R2_OHM + R_FILTER))
+
+
+def test_leakage_offset_enters_like_the_ota_offset():
+    core = ref.banba_core(ideal_pnp(), R1_OHM, R0_OHM, R2_OHM)
+    gains = ref.error_gains(core, R_FILTER)
+    terms = ref.vref_terms(gains, 1e-4, 3e-4, 0.0, 0.0, 0.0)
+    assert terms["leakage"] == pytest.approx(3 * terms["offset"])
+    assert terms["offset"] == pytest.approx(gains["offset"] * 1e-4)
+
+
+def test_random_terms_add_in_quadrature():
+    gains = {name: 0.0 for name in ref.ERRORS}
+    gains.update(offset=-6.5, source_b=-0.9, source_ref=0.6)
+    sigmas = {name: 0.0 for name in ref.ERRORS}
+    sigmas.update(offset=1e-3, source_b=4e-3, source_ref=4e-3)
+    terms = ref.random_terms(gains, sigmas)
+    assert terms["offset"] == pytest.approx(3 * 6.5e-3)
+    assert terms["source"] == pytest.approx(3 * 4e-3 * np.hypot(0.9, 0.6))
+    assert terms["veb"] == 0 and terms["ratio"] == 0
+    assert terms["rss"] == pytest.approx(np.hypot(terms["offset"], terms["source"]))
+
+
+def test_agreement_is_the_worst_difference_in_either_direction():
+    assert ref.agreement_mv([0.600, 0.603], [0.601, 0.600]) == pytest.approx(3.0)
+    assert ref.agreement_mv([0.601, 0.600], [0.600, 0.603]) == pytest.approx(3.0)
+
+
+def test_agreement_refuses_missing_or_bad_points():
+    with pytest.raises(ValueError):
+        ref.agreement_mv([0.6, 0.6], [0.6])
+    with pytest.raises(ValueError):
+        ref.agreement_mv([], [])
+    with pytest.raises(ValueError):
+        ref.agreement_mv([0.6, np.nan], [0.6, 0.6])
+
+
+def test_pnp_table_refuses_a_falling_current():
+    with pytest.raises(ValueError):
+        ref.Pnp([0.5, 0.6, 0.7], [1e-9, 1e-10, 1e-8])
+    with pytest.raises(ValueError):
+        ideal_pnp().v_eb(1.0)
+
+
+# ----------------------------------------------------------------------------
+# Noise groups
+# ----------------------------------------------------------------------------
+
+def test_noise_groups_follow_the_instance_names():
+    assert ref.noise_group(("xbandgap", "xq2_7")) == "pnp"
+    assert ref.noise_group(("xbandgap", "xpair_a")) == "ota_pair"
+    assert ref.noise_group(("xbandgap", "xsource_ref")) == "sources"
+    assert ref.noise_group(("xbandgap", "xsource_bias")) == "bias_and_ready"
+    assert ref.noise_group(("xpor", "xpair_ref")) == "outside"
+    assert ref.noise_group(()) == "outside"
+
+
+# ----------------------------------------------------------------------------
+# Bench outputs
+# ----------------------------------------------------------------------------
+
+def test_noise_log_gives_device_totals_without_their_parts():
+    total, devices = bench.read_noise((CASES / "model_noise.log").read_text())
+    assert total == pytest.approx(4.692547e-4)
+    assert devices[("xbandgap", "xpair_a")] == pytest.approx(3e-4)
+    assert devices[("xbandgap", "xq1")] == pytest.approx(3e-4)
+    assert devices[("xbandgap", "xr2")] == pytest.approx(np.sqrt(2) * 1e-5)
+    assert devices[()] == pytest.approx(2e-4)
+    groups = ref.group_noise(devices, total)
+    assert groups["pnp"] == pytest.approx(3e-4)
+    assert groups["resistors"] == pytest.approx(np.sqrt(2) * 1e-5)
+
+
+def test_noise_log_without_total_or_garbled_fails():
+    with pytest.raises(ValueError):
+        bench.read_noise((CASES / "model_noise_no_total.log").read_text())
+    with pytest.raises(ValueError):
+        bench.read_noise((CASES / "model_noise_garbled.log").read_text())
+
+
+def test_noise_that_does_not_add_up_fails():
+    with pytest.raises(ValueError):
+        ref.group_noise({("xbandgap", "xq1"): 3e-4}, 5e-4)
+
+
+def test_bandgap_points_are_read_in_order():
+    points = bench.read_bandgap_points((CASES / "model_bandgap.log").read_text(), [0, 27, 70])
+    assert points["vref"] == pytest.approx([0.601202, 0.60113, 0.59972])
+    assert points["supply_ua"] == pytest.approx([0.98, 0.99, 1.01])
+    bench.check_bandgap_points(points)
+
+
+def test_missing_or_garbled_bandgap_points_fail():
+    with pytest.raises(ValueError):
+        bench.read_bandgap_points((CASES / "model_bandgap_truncated.log").read_text(), [0, 27, 70])
+    with pytest.raises(ValueError):
+        bench.read_bandgap_points((CASES / "model_bandgap_garbled.log").read_text(), [0, 27, 70])
+    with pytest.raises(ValueError):
+        bench.read_bandgap_points((CASES / "model_bandgap.log").read_text(), [0, 25, 70])
+
+
+def test_false_operating_point_fails():
+    points = bench.read_bandgap_points((CASES / "model_bandgap.log").read_text(), [0, 27, 70])
+    points["supply_ua"][1] = 45.0
+    with pytest.raises(ValueError):
+        bench.check_bandgap_points(points)
+
+
+def test_wrdata_columns_are_read_and_checked():
+    scale, values = bench.read_columns(CASES / "model_wrdata.dat", 2, 4)
+    assert scale == pytest.approx([0.500, 0.501, 0.502, 0.503])
+    assert values[:, 0] == pytest.approx(-1e-9 * np.exp((scale - 0.5) / 0.025), rel=1e-6)
+    assert values[:, 1] == pytest.approx(-2e-9)
+
+
+def test_missing_truncated_or_garbled_wrdata_fails():
+    with pytest.raises(ValueError):
+        bench.read_columns(CASES / "model_wrdata_absent.dat", 2, 4)
+    with pytest.raises(ValueError):
+        bench.read_columns(CASES / "model_wrdata_truncated.dat", 2, 4)
+    with pytest.raises(ValueError):
+        bench.read_columns(CASES / "model_wrdata_garbled.dat", 2, 4)
+    with pytest.raises(ValueError):
+        bench.read_columns(CASES / "model_wrdata.dat", 1, 4)
+
+
+def test_crossing_interpolates_and_refuses_a_level_out_of_range():
+    assert bench.crossing([0, 1, 2], [0.0, 1.0, 3.0], 2.0) == pytest.approx(1.5)
+    assert bench.crossing([0, 1, 2], [3.0, 1.0, 0.0], 2.0) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        bench.crossing([0, 1, 2], [0.0, 1.0, 3.0], 4.0)
