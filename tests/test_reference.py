@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import reference as ref
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(bench_spec)
+bench_spec.loader.exec_module(bench)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -261,3 +261,52 @@ def test_crossing_interpolates_and_refuses_a_level_out_of_range():
     assert bench.crossing([0, 1, 2], [3.0, 1.0, 0.0], 2.0) == pytest.approx(0.5)
     with pytest.raises(ValueError):
         bench.crossing([0, 1, 2], [0.0, 1.0, 3.0], 4.0)
+
+
+def test_transfer_is_read_as_complex_and_garbled_fails():
+    with pytest.raises(ValueError):
+        bench.read_transfer(CASES / "model_transfer_garbled.dat", bench.TRANSFER_POINTS)
+    with pytest.raises(ValueError):
+        bench.read_transfer(CASES / "model_transfer_absent.dat", bench.TRANSFER_POINTS)
+
+
+def test_resistor_noise_of_a_flat_transfer(tmp_path):
+    frequency = np.logspace(1, 7, bench.TRANSFER_POINTS)
+    for scale, name in enumerate(bench.RESISTOR_PROBES, 1):
+        rows = [f"{hertz:.10e} {-scale * 1e6:.10e} 0" for hertz in frequency]
+        (tmp_path / f"transfer_{name}.dat").write_text("\n".join(rows) + "\n")
+    resistances = {name: 1e6 for name in bench.RESISTOR_PROBES}
+    noise = bench.resistor_noise(tmp_path, resistances, 27.0)
+    band = frequency[-1] - frequency[0]
+    unit = np.sqrt(4 * ref.BOLTZMANN * (27 + ref.KELVIN) / 1e6 * 1e12 * band)
+    for scale, name in enumerate(bench.RESISTOR_PROBES, 1):
+        assert noise[name] == pytest.approx(scale * unit, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# VREF plot
+# ----------------------------------------------------------------------------
+
+plot_spec = importlib.util.spec_from_file_location("plot_vref", ROOT / "model" / "plot_vref.py")
+plot_vref = importlib.util.module_from_spec(plot_spec)
+plot_spec.loader.exec_module(plot_vref)
+
+
+def test_plot_reads_the_three_corners():
+    tables = plot_vref.corner_tables(CASES / "model_run")
+    assert list(tables) == ["tt", "ss_cold", "ff_hot"]
+    assert tables["ff_hot"][2] == pytest.approx([70, 0.59746, 0.59740])
+
+
+def test_plot_fails_on_a_missing_or_garbled_corner(tmp_path):
+    for corner in ("tt", "ss_cold"):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        table = CASES / "model_run" / "spec" / "model" / corner / "vref_temperature.csv"
+        (folder / "vref_temperature.csv").write_text(table.read_text())
+    with pytest.raises(ValueError, match="ff_hot"):
+        plot_vref.corner_tables(tmp_path)
+    with pytest.raises(ValueError):
+        plot_vref.corner_tables(CASES / "model_run_garbled")
+    assert plot_vref.main(["plot_vref.py", str(tmp_path), str(tmp_path / "vref.png")]) == 1
+    assert not (tmp_path / "vref.png").exists()
