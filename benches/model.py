@@ -529,9 +529,19 @@ def model_point(tables, passes=3):
         terms = ref.vref_terms(gains, bare, offset - bare, source_b, source_ref, tables.i_reset)
         vref = ref.model_vref(core, terms)
         current = core.i_branch + (vref - core.vref) / core.r2
-    return {"core": core, "gains": gains, "terms": terms, "vref": vref, "offset": bare,
+    return {"core": core, "pnp": tables.pnp, "gains": gains, "terms": terms, "vref": vref, "offset": bare,
             "ota_gain": gain, "v_gate": v_gate, "v_a": v_a, "i_e": core.i_e,
             "delta_v_eb": core.delta_v_eb, "current": current}
+
+
+def tc_shift(point, celsius):
+    """VREF change if every core resistor had the kit's body temperature coefficient.
+
+    The ratios hold, so only the core current moves, and VEB1 with it."""
+    core = point["core"]
+    factor = ref.resistor_temperature_factor(celsius, ref.sheet_resistance(core.r2, ref.R2))
+    warm = ref.banba_core(point["pnp"], core.r1 * factor, core.r0 * factor, core.r2 * factor)
+    return warm.vref - core.vref
 
 
 # ----------------------------------------------------------------------------
@@ -601,6 +611,7 @@ def main():
     # model against the bandgap
     points = [model_point(Tables(run_dir, celsius, supply)) for celsius in TEMPERATURES]
     vref_model = np.array([point["vref"] for point in points])
+    vref_tc = vref_model + np.array([tc_shift(point, celsius) for point, celsius in zip(points, TEMPERATURES)])
     bandgap = read_bandgap_points(logs["bandgap"], TEMPERATURES)
     check_bandgap_points(bandgap)
     agreement = ref.agreement_mv(vref_model, bandgap["vref"])
@@ -632,6 +643,7 @@ def main():
     figure("vref_bandgap_v", bandgap["vref"][TEMPERATURES == corner_celsius][0])
     figure("model_span_mv", 1e3 * np.ptp(vref_model))
     figure("bandgap_span_mv", 1e3 * np.ptp(bandgap["vref"]))
+    figure("model_span_with_tc_mv", 1e3 * np.ptp(vref_tc))
     figure("ctat_mv", 1e3 * core.ctat)
     figure("ptat_mv", 1e3 * core.ptat)
     figure("delta_veb_mv", 1e3 * core.delta_v_eb)

@@ -57,6 +57,25 @@ CLAMP_P      = Mos("sky130_fd_pr__pfet_01v8_lvt", w=2, l=1)
 CLAMP_N      = Mos("sky130_fd_pr__nfet_01v8_lvt", w=2, l=1)
 
 
+# body coefficients of the kit's res_xhigh_po, which ngspice drops
+RESISTOR_TC_BASE  = -1.47e-3     # 1/K, plus RESISTOR_TC_SHEET times the sheet resistance
+RESISTOR_TC_SHEET = -5e-7        # 1/K per ohm/square
+RESISTOR_TC2      = 2.7e-6       # 1/K2
+RESISTOR_TNOM     = 25.0
+
+
+def sheet_resistance(resistance, size):
+    """Body sheet resistance of a long res_xhigh_po from its value."""
+    return resistance * (size.w - 0.056) / (size.l - 0.0592)
+
+
+def resistor_temperature_factor(celsius, sheet):
+    """R(T) / R(TNOM) that the kit's res_xhigh_po body would have."""
+    delta = np.asarray(celsius, dtype=float) - RESISTOR_TNOM
+    tc1 = RESISTOR_TC_BASE + RESISTOR_TC_SHEET * sheet
+    return 1 + tc1 * delta + RESISTOR_TC2 * delta ** 2
+
+
 def thermal_voltage(celsius):
     return BOLTZMANN * (np.asarray(celsius) + KELVIN) / CHARGE
 

@@ -101,6 +101,21 @@ def test_core_lands_near_600mv_with_the_design_ratios():
     assert core.vref == pytest.approx(exact_vref(ideal_pnp(), {}), rel=1e-6)
 
 
+def test_kit_resistor_coefficient_at_2000_ohm_per_square():
+    assert ref.resistor_temperature_factor(25.0, 2000.0) == pytest.approx(1.0)
+    assert ref.resistor_temperature_factor(75.0, 2000.0) == pytest.approx(1 - 2.47e-3 * 50 + 2.7e-6 * 2500)
+    assert ref.sheet_resistance(4.98088e6, ref.R2) == pytest.approx(2000, rel=0.01)
+
+
+def test_equal_resistor_change_moves_vref_through_veb1_alone():
+    pnp = ideal_pnp()
+    cold = ref.banba_core(pnp, R1_OHM, R0_OHM, R2_OHM)
+    low = ref.banba_core(pnp, 0.9 * R1_OHM, 0.9 * R0_OHM, 0.9 * R2_OHM)
+    assert low.ptat == pytest.approx(cold.ptat, rel=1e-6)
+    shift = R2_OHM / R1_OHM * ref.thermal_voltage(27) * np.log(1 / 0.9)
+    assert low.vref - cold.vref == pytest.approx(shift, rel=1e-3)
+
+
 # ----------------------------------------------------------------------------
 # Error terms
 # ----------------------------------------------------------------------------
