@@ -649,6 +649,8 @@ def main():
     figure("delta_veb_mv", 1e3 * core.delta_v_eb)
     figure("vt_ln8_mv", 1e3 * ref.thermal_voltage(corner_celsius) * np.log(ref.N_RATIO))
     figure("veb1_mv", 1e3 * core.v_eb1)
+    figure("veb_slope_mv_per_k", 1e3 * (points[-1]["core"].v_eb1 - points[0]["core"].v_eb1)
+           / (TEMPERATURES[-1] - TEMPERATURES[0]))
     figure("emitter_na", 1e9 * core.i_e)
     figure("branch_na", 1e9 * point["current"])
     figure("r1_mohm", 1e-6 * core.r1)

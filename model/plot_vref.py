@@ -63,7 +63,7 @@ def plot(tables, title, out):
     axis.set_ylabel("VREF (mV)")
     axis.set_title(title, fontsize=9)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, ncol=3, loc="lower center")
+    axis.legend(fontsize=7, ncol=3, loc="lower left")
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)
