@@ -37,14 +37,8 @@ def read_table(path):
 
 def corner_tables(run_dir):
     """The three corners' tables of a model run, from a signoff run or sim folder."""
-    run_dir = Path(run_dir)
-    tables = {}
-    for corner in CORNERS:
-        found = sorted(run_dir.glob(f"**/spec/model/{corner}/vref_temperature.csv"))
-        if len(found) != 1:
-            raise ValueError(f"{len(found)} tables of corner {corner} under {run_dir}")
-        tables[corner] = read_table(found[0])
-    return tables
+    return {corner: read_table(Path(run_dir) / "spec" / "model" / corner / "vref_temperature.csv")
+            for corner in CORNERS}
 
 
 def plot(tables, title, out):

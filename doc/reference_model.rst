@@ -1,0 +1,442 @@
+.. ----------------------------------------------------------------------------
+.. reference_model.rst
+.. VREF model, error budget and noise of the bandgap
+.. ----------------------------------------------------------------------------
+
+==========================================
+nerith reference model and error budget
+==========================================
+
+1 Model
+=======
+
+The bandgap is a Banba current-mode reference. Its OTA holds the two branch
+nodes equal, each branch carries the same current, and R2 turns a copy of
+that current into VREF. The model (``model/reference.py``) states it as
+
+.. math::
+
+   V_{REF}(T) = R_2 \left( \frac{V_{EB1}(T)}{R_1} + \frac{\Delta V_{EB}(T)}{R_0} \right)
+              + G_{os} (V_{os} + V_{leak}) + \Delta V_{src} - (R_2 + R_F) I_{reset}
+
+where :math:`\Delta V_{EB} = V_{EB}(I_E) - V_{EB}(I_E/8)` is taken at the
+emitter current :math:`I_E` that satisfies :math:`\Delta V_{EB}(I_E) = I_E R_0`,
+and :math:`V_{EB1} = V_{EB}(I_E)`. For an ideal pnp :math:`\Delta V_{EB}` is
+:math:`V_T \ln 8`. The first term is the CTAT part and the second the PTAT
+part. The remaining terms are the loop's departures from that ideal, each
+linearised at the core's own operating point:
+
+- :math:`G_{os} V_{os}`, the OTA's systematic input offset (branch a above
+  branch b) times the offset gain :math:`G_{os}`, about -6.7.
+- :math:`G_{os} V_{leak}`, the further offset that the released start-up
+  devices on the OTA output (the gate pull-down and the clamp switches) cause
+  by their leakage.
+- :math:`\Delta V_{src}`, the difference of the currents of sources b and ref
+  from source a at the same gate, set by their drain voltages.
+- :math:`(R_2 + R_F) I_{reset}`, the current that the reset's comparator input
+  draws from VREF through R2 and the output filter.
+
+The same linearisation gives VREF's sensitivity to each random error (OTA
+offset, VEB of Q1 and of the Q2 array, each resistor and each source), from
+which the error budget of section 4 is built. The tests check every gain
+against the loop's equations solved without linearising.
+
+2 Parameters from block simulations
+===================================
+
+The model bench (``benches/model.py``, bench ``model``) simulates the
+bandgap's own devices, with the sizes of ``cells/bandgap.spice`` and the reset
+input of ``cells/por.spice``, through the corner's kit header, at 16
+temperatures from 0 to 70 C. It runs the whole bandgap, loaded by the reset
+as in the vref bench, at the same temperatures, and writes the two VREF
+curves into ``vref_temperature.csv`` of its run folder. The block runs are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Run
+     - Circuit
+     - Gives
+   * - devices
+     - one W3p40L3p40 pnp swept in VEB; R1, R0, R2 and the filter resistor
+       at the core's voltages; the reset input at VREF
+     - VEB against emitter current, resistor values, reset current
+   * - source
+     - one core source with its degeneration, gate swept at three drain
+       voltages
+     - gate voltage at the branch current, current against drain voltage
+   * - ota_bare, ota_loaded
+     - the OTA alone, and the OTA with the released start-up devices on its
+       output, swept in input difference and common mode
+     - systematic offset and gain at the gate level, leakage offset
+   * - mismatch
+     - 40 fixed-seed samples of each matched device at the model's operating
+       point, at the corner temperature
+     - 1-sigma errors of each device
+   * - bandgap
+     - the bandgap and the reset at the corner supply, operating point at
+       each temperature
+     - VREF of the schematic
+   * - noise
+     - the bandgap and the reset, ``.noise`` from 10 Hz to 10 MHz and an
+       ``.ac`` transfer from each core resistor to VREF
+     - output noise by device, resistor thermal noise estimate
+
+The bandgap is compared at its operating point and not at the end of a
+start-up transient. After the kick the clamp node is charged by leakage
+alone, and at ff_hot and 70 C it still moved VREF by 0.78 mV between 16 us
+(0.59825 V, where the vref bench measures) and 50 us (0.59747 V), against an
+operating point of 0.59746 V. That transient was run once by hand on the
+ff_hot header of the model run, outside the bench.
+
+Note that res_xhigh_po keeps its value over temperature in ngspice, because
+its body is a voltage-dependent expression that drops the kit's coefficient.
+The resistor values in the model are those that ngspice gives, so model and
+schematic both leave it out. Section 3 gives the model's estimate of what the
+coefficient would change.
+
+3 Agreement with the bandgap
+============================
+
+Every figure in this section comes from the run
+``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot``
+(folder ``build/signoff/nerith.sim.model``) at commit dde0a2f. The model
+agrees with the schematic within 0.08 mV at every corner, against the
+specification's 5 mV (row model_agreement).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Quantity
+     - tt (27 C)
+     - ss_cold (0 C)
+     - ff_hot (70 C)
+   * - agreement_mv, largest over 0 to 70 C
+     - 0.048
+     - 0.050
+     - 0.073
+   * - VREF at the corner, schematic (mV)
+     - 601.11
+     - 601.76
+     - 597.46
+   * - VREF at the corner, model (mV)
+     - 601.09
+     - 601.77
+     - 597.40
+   * - VREF span over 0 to 70 C, schematic (mV)
+     - 1.92
+     - 2.18
+     - 3.29
+   * - VREF span over 0 to 70 C, model (mV)
+     - 1.92
+     - 2.20
+     - 3.30
+   * - Span with the kit's resistor coefficient, model estimate (mV)
+     - 0.70
+     - 0.32
+     - 1.94
+
+.. figure:: vref_temperature.png
+
+   VREF against temperature at the three corners, schematic (solid) and
+   model (dashed), drawn by ``model/plot_vref.py`` from the run above.
+
+The model's terms at each corner's own temperature are given below (model,
+same run). The VEB of Q1 at the core current falls by 2.08 mV/K at every
+corner, so the CTAT part falls by 0.98 mV/K while the PTAT part rises by
+1.03 to 1.04 mV/K. The measured
+:math:`\Delta V_{EB}` is 1.7 to 2.0% above :math:`V_T \ln 8` because the
+pnp's emitter current holds a recombination part at these currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Term
+     - tt (27 C)
+     - ss_cold (0 C)
+     - ff_hot (70 C)
+   * - CTAT, R2 VEB1 / R1 (mV)
+     - 286.13
+     - 312.50
+     - 243.31
+   * - PTAT, R2 dVEB / R0 (mV)
+     - 313.95
+     - 286.59
+     - 358.10
+   * - dVEB against VT ln 8 (mV)
+     - 54.68 / 53.78
+     - 49.92 / 48.95
+     - 62.37 / 61.49
+   * - OTA offset term (mV)
+     - +0.96
+     - +2.02
+     - -1.38
+   * - Start-up leakage term (mV)
+     - -0.01
+     - 0.00
+     - -2.04
+   * - Source drain voltage term (mV)
+     - +0.05
+     - +0.66
+     - -0.59
+   * - Reset loading term (mV)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - OTA systematic offset (mV) and gain (dB)
+     - -0.14, 43.8
+     - -0.30, 43.5
+     - +0.21, 42.2
+   * - Offset gain, -dVREF/dVos
+     - 6.67
+     - 6.66
+     - 6.68
+   * - Emitter and branch current (nA)
+     - 63.0, 120.7
+     - 50.0, 105.1
+     - 84.6, 141.1
+
+The reset's input gate draws no DC current in the kit's models, so its
+loading term is zero. The leakage term matters at ff_hot alone, where the
+gate pull-down and the clamp switches leak into the OTA output near 70 C.
+
+4 Error budget before trim
+==========================
+
+The random errors are the 1-sigma spreads of the mismatch run (model, 40
+fixed-seed samples a device, same run as section 3). They are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Device error, 1 sigma
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VEB of Q1 (uV)
+     - 68.7
+     - 64.5
+     - 88.6
+   * - VEB of the Q2 array (uV)
+     - 27.7
+     - 26.9
+     - 34.1
+   * - R1, R0, R2 (%)
+     - 0.165, 0.385, 0.174
+     - 0.165, 0.385, 0.174
+     - 0.165, 0.385, 0.174
+   * - Core source current (%)
+     - 0.398
+     - 0.407
+     - 0.387
+   * - OTA input offset (mV)
+     - 0.93
+     - 0.88
+     - 1.08
+
+Each error is multiplied by its gain at VREF, the errors of one group are
+added in quadrature, and the groups are added as a root sum of squares. The
+table sets the result (model, same run) beside the allowances of the
+architecture's VREF error budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - VREF term, 3 sigma (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Allowance
+   * - VEB spread, Q1 and the Q2 array
+     - 1.4
+     - 1.3
+     - 1.8
+     - 2
+   * - Resistor ratio, R1 pair, R0, R2
+     - 5.4
+     - 5.3
+     - 5.7
+     - 5
+   * - OTA offset
+     - 18.6
+     - 17.5
+     - 21.7
+     - 10
+   * - Source mismatch, three core sources
+     - 13.7
+     - 14.0
+     - 13.3
+     - 12
+   * - Root sum of squares
+     - 23.8
+     - 23.0
+     - 26.1
+     - 17
+
+The OTA offset is the largest term. Its input offset is 2.8 mV at 3 sigma
+against the 1.5 mV that the architecture assumed, and the source mismatch
+also exceeds its allowance, so the random total is 6 to 9 mV above its 17 mV.
+The systematic terms stay small. The corners move VREF from 597.4 to
+601.8 mV and the curvature spans at most 3.3 mV (section 3). The model runs
+at each corner's own supply only, so the supply term is taken from the vref
+bench below, where the mean moves by 0.3 to 0.5 mV from 1.2 to 1.8 V.
+
+The model's random total agrees with the spread that the vref bench measures
+on the schematic. The run
+``signoff sim -j 3 signoff/nerith.toml vref --corner tt --samples 30``
+(folder ``build/signoff/nerith.sim.vref``, cells unchanged since commit
+ce8b790) gave the spreads below. Sample 25 at 1.8 V gave no value (VREF still
+moving after 40 us), so that supply holds 29 samples. The vref bench was not
+run with samples at ss_cold or ff_hot here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - vref bench, tt, schematic
+     - Mean (mV)
+     - 1 sigma (mV)
+     - Mean and 3 sigma (mV)
+     - Limit (mV)
+   * - vref_max at 1.2 V
+     - 600.5
+     - 6.95
+     - 621.3
+     - 630
+   * - vref_max at 1.8 V
+     - 600.8
+     - 7.04
+     - 621.9
+     - 630
+   * - vref_min at 1.2 V
+     - 597.9
+     - 7.92
+     - 574.1
+     - 570
+   * - vref_min at 1.8 V
+     - 598.4
+     - 7.82
+     - 575.0
+     - 570
+
+The model's 23.8 mV at 3 sigma is 7.9 mV at 1 sigma, against 7.0 to 7.9 mV
+measured. The low limit is then met by 4 to 5 mV at tt.
+
+5 Noise
+=======
+
+VREF noise is an estimate from ``.noise`` of the bandgap loaded by the
+reset, from 10 Hz to 10 MHz at each corner's operating point (schematic, same
+run as section 3). The total at tt is 532.3 uV rms, which equals the figure
+of the reference bench. The table gives the devices' shares, summed as
+powers in groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group (uV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA input pair and tail
+     - 354.8
+     - 311.1
+     - 413.8
+   * - pnps, Q1 and the Q2 array
+     - 342.5
+     - 339.3
+     - 331.7
+   * - Core sources and their degeneration
+     - 180.8
+     - 155.2
+     - 212.0
+   * - Reset, its load and the supply's 10 ohm, outside the bandgap
+     - 66.6
+     - 59.5
+     - 79.2
+   * - OTA mirror load
+     - 54.5
+     - 41.0
+     - 83.3
+   * - Core and filter resistors
+     - 4.4
+     - 4.2
+     - 4.4
+   * - Start-up, bias and ready
+     - 5.0
+     - 2.8
+     - 13.9
+   * - Total
+     - 532.3
+     - 491.2
+     - 582.8
+
+At tt the largest single device is Q1 (264.9 uV), mostly its flicker noise
+(215.7 uV) beside its collector shot noise (147.9 uV). Each half of the input
+pair follows with about 250 uV, mostly channel thermal noise (225 uV) and
+109 uV of flicker. The pair together therefore outweighs Q1, and at ff_hot
+it dominates with 293 uV a device. Each of the eight Q2 devices gives
+76.8 uV, and the sources b and ref 133.9 and 111.5 uV.
+
+The poly resistors are silent in ngspice. The body of res_xhigh_po is a
+voltage-dependent expression with no noise, so only its two contact heads
+(about 90 ohm each) make thermal noise, hence the 4.4 uV of the resistor
+group. Silicon resistors of these values would be noisy. The bench estimates
+their share from ``.ac`` runs that inject a current across each resistor,
+times 4kT/R, over the same band (model estimate, same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Resistor thermal noise at VREF, estimate (uV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R0
+     - 283.3
+     - 270.1
+     - 278.3
+   * - R2
+     - 129.7
+     - 115.8
+     - 148.7
+   * - Output filter resistor
+     - 125.7
+     - 114.7
+     - 139.9
+   * - R1 on branch b
+     - 120.2
+     - 114.5
+     - 118.4
+   * - R1 on branch a
+     - 42.8
+     - 40.8
+     - 42.6
+   * - Total with the simulated noise
+     - 642.3
+     - 596.3
+     - 688.9
+
+R0 would be the largest single source, since its noise reaches VREF with the
+offset gain. The noise of the degeneration resistors is not estimated.
+
+6 Verification
+==============
+
+``tests/test_reference.py`` checks the equations against known answers (a
+VEB slope of -2 mV/K, :math:`V_T \ln 8 / R_0`, a doubled R2), every error
+gain against the unlinearised loop, and the bench's readers against missing
+and garbled outputs. The planted fault ``tests/faults/q2_array_one_short.patch``
+leaves one of the eight Q2 devices out. Applied to a copy of the project and
+run with ``signoff sim signoff/nerith.toml model --corner tt``, it gave
+agreement_mv = 23.5, the largest gap over 0 to 70 C, and model_agreement
+failed as it must. At 27 C the schematic gave 580.5 mV against the model's
+601.1 mV.
