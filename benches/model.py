@@ -16,17 +16,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import reference as ref
 
-TEMPERATURES  = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
-EMITTER_SWEEP = (0.25, 0.95, 1e-3)
-GATE_SPAN     = (0.95, 0.15, 1e-3)     # below VDD
-SOURCE_DRAINS = (0.40, 0.60, 0.80)
-DIFF_SWEEP    = (-6e-3, 6e-3, 0.05e-3)
-CM_SWEEP      = (0.45, 0.80, 0.05)
-OTA_LOADS     = ("bare", "loaded")
-TRANSFER_POINTS = 121     # 10 Hz to 10 MHz, 20 a decade
-SAMPLES       = 40
-PARALLEL_RUNS = 3
-RUN_MINUTES   = 5
+TEMPERATURES    = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
+EMITTER_SWEEP   = (0.25, 0.95, 1e-3)
+GATE_SPAN       = (0.95, 0.15, 1e-3)     # below VDD
+SOURCE_DRAINS   = (0.40, 0.60, 0.80)
+DIFF_SWEEP      = (-6e-3, 6e-3, 0.05e-3)
+CM_SWEEP        = (0.45, 0.80, 0.05)
+OTA_LOADS       = ("bare", "loaded")
+TRANSFER_POINTS = 121                    # 10 Hz to 10 MHz, 20 a decade
+SAMPLES         = 40
+PARALLEL_RUNS   = 3
 
 # bias of the resistor decks, near the core's own levels
 R1_VOLTS     = 0.62
@@ -112,7 +111,6 @@ def devices_deck(header, netlist, supply):
 
 
 def source_deck(header, netlist, supply):
-    drains = " ".join(f"{drain:g}" for drain in SOURCE_DRAINS)
     lines = [preamble("model sources: matched source against gate and drain over temperature", header, netlist),
              f"vsupply vdd 0 dc {supply:g}",
              "vgate gate 0 dc 1",
@@ -249,6 +247,8 @@ alter @vsupply[acmag]=0
 
 def mismatch_deck(header, netlist, supply, point):
     """Fixed-seed samples of each matched device at the model's operating point."""
+    # The corner header sets MC_MM_SWITCH to 0. This later definition turns
+    # the kit's per-instance mismatch on, as signoff does for sampled rows.
     lines = [preamble("model mismatch: device samples at the operating point", header, netlist),
              ".param MC_MM_SWITCH=1",
              f"vsupply vdd 0 dc {supply:g}",
@@ -295,7 +295,7 @@ def run_deck(run_dir, name, text):
     deck.write_text(text)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=60 * RUN_MINUTES)
+                                stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     failure = FAILURE.search(output)
     if result.returncode != 0 or failure:
