@@ -17,6 +17,9 @@ KELVIN    = 273.15
 # Devices of cells/bandgap.spice
 # ----------------------------------------------------------------------------
 
+# These are the design values, typed from the netlist rather than read from
+# it, so that a slip in the netlist shows as a disagreement with the model.
+
 @dataclass(frozen=True)
 class Resistor:
     w: float
