@@ -285,48 +285,70 @@ also exceeds its allowance, so the random total is 6 to 9 mV above its 17 mV.
 The systematic terms stay small. The corners move VREF from 597.4 to
 601.8 mV and the curvature spans at most 3.3 mV (section 3). The model runs
 at each corner's own supply only, so the supply term is taken from the vref
-bench below, where the mean moves by 0.3 to 0.5 mV from 1.2 to 1.8 V.
+bench below.
 
 The model's random total agrees with the spread that the vref bench measures
-on the schematic. The run
+on the schematic with 30 fixed-seed samples. The runs
 ``signoff sim -j 3 signoff/nerith.toml vref --corner tt --samples 30``
-(folder ``build/signoff/nerith.sim.vref``, cells unchanged since commit
-ce8b790) gave the spreads below. Sample 25 at 1.8 V gave no value (VREF still
-moving after 40 us), so that supply holds 29 samples. The vref bench was not
-run with samples at ss_cold or ff_hot here.
+(folder ``build/signoff/nerith.sim.vref``) and
+``signoff sim -j 3 --out build/signoff/nerith.sim.vref_corners signoff/nerith.toml vref --corner ss_cold,ff_hot --samples 30``
+were made on the cells of commit ce8b790, which the model's commits leave
+unchanged. Three samples gave no value, because VREF still moved after 40 us
+(tt at 1.8 V sample 25, ss_cold at 1.8 V samples 22 and 25), so those
+supplies hold 29 and 28 samples. The table gives the spreads (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 14 16 16 16 16
 
-   * - vref bench, tt, schematic
-     - Mean (mV)
-     - 1 sigma (mV)
-     - Mean and 3 sigma (mV)
-     - Limit (mV)
-   * - vref_max at 1.2 V
-     - 600.5
+   * - Corner and supply
+     - Samples
+     - vref_max, 1 sigma (mV)
+     - vref_max, mean and 3 sigma (mV)
+     - vref_min, 1 sigma (mV)
+     - vref_min, mean less 3 sigma (mV)
+   * - tt, 1.2 V
+     - 30
      - 6.95
      - 621.3
-     - 630
-   * - vref_max at 1.8 V
-     - 600.8
-     - 7.04
-     - 621.9
-     - 630
-   * - vref_min at 1.2 V
-     - 597.9
      - 7.92
      - 574.1
-     - 570
-   * - vref_min at 1.8 V
-     - 598.4
+   * - tt, 1.8 V
+     - 29
+     - 7.04
+     - 621.9
      - 7.82
      - 575.0
-     - 570
+   * - ss_cold, 1.2 V
+     - 30
+     - 7.03
+     - 622.0
+     - 8.13
+     - 573.7
+   * - ss_cold, 1.8 V
+     - 28
+     - 7.04
+     - 623.0
+     - 7.88
+     - 575.6
+   * - ff_hot, 1.2 V
+     - 30
+     - 6.84
+     - 620.5
+     - 7.88
+     - 572.8
+   * - ff_hot, 1.8 V
+     - 30
+     - 6.90
+     - 620.7
+     - 7.81
+     - 573.4
 
-The model's 23.8 mV at 3 sigma is 7.9 mV at 1 sigma, against 7.0 to 7.9 mV
-measured. The low limit is then met by 4 to 5 mV at tt.
+The model's random totals are 7.9, 7.7 and 8.7 mV at 1 sigma (tt, ss_cold,
+ff_hot at their own supplies), against 6.8 to 8.1 mV measured. Against the
+specification's 570 to 630 mV, the low side is met by 2.8 to 5.6 mV and the
+high side by 7.0 to 9.5 mV. The mean moves by 0.1 to 1.1 mV from 1.2 to
+1.8 V, which is the supply term of the budget.
 
 5 Noise
 =======
