@@ -242,7 +242,7 @@ fixed-seed samples a device, same run as section 3). They are given below.
 Each error is multiplied by its gain at VREF, the errors of one group are
 added in quadrature, and the groups are added as a root sum of squares. The
 table sets the result (model, same run) beside the allowances of the
-architecture's VREF error budget.
+VREF error budget of the nerith architecture (section 3, Budgets).
 
 .. list-table::
    :header-rows: 1
