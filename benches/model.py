@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import reference as ref
 
 TEMPERATURES    = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
+SWEEP_CELSIUS   = np.arange(0, 71, dtype=float)
 EMITTER_SWEEP   = (0.25, 0.95, 1e-3)
 GATE_SPAN       = (0.95, 0.15, 1e-3)     # below VDD
 SOURCE_DRAINS   = (0.40, 0.60, 0.80)
@@ -183,23 +184,25 @@ def hints(supply):
 
 
 def bandgap_deck(header, netlist, supply):
-    """Operating point of the loaded bandgap at each temperature.
+    """Operating point of the loaded bandgap, swept over temperature up and down in 1 C steps.
 
     The operating point is taken rather than the end of a start-up
     transient, because the released clamp node charges by leakage alone and
-    at ff_hot and 70 C still moves VREF by about 0.8 mV from 16 to 50 us."""
+    at ff_hot and 70 C still moves VREF by about 0.8 mV from 16 to 50 us.
+    Each sweep starts a point from the last one, yet one point of a sweep
+    has been seen to land at 1.03 V and 23 uA, so both directions are run."""
     lines = [preamble("model bandgap: VREF loaded by the reset over temperature", header, netlist),
              f"vsupply supply 0 dc {supply:g}",
              "rsupply supply vdd 10",
              BANDGAP_LOADED,
              hints(supply),
-             ".control"]
-    for celsius in TEMPERATURES:
-        lines += [f"option temp={celsius:g}",
-                  "op",
-                  f"echo \"bandgap_point {celsius:g} $&v(vref) $&i(vsupply) $&v(ready) $&v(vdd)\"",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
+             ".control",
+             f"dc temp {SWEEP_CELSIUS[0]:g} {SWEEP_CELSIUS[-1]:g} 1",
+             "wrdata bandgap_up.dat v(vref) i(vsupply) v(ready) v(vdd)",
+             "destroy all",
+             f"dc temp {SWEEP_CELSIUS[-1]:g} {SWEEP_CELSIUS[0]:g} -1",
+             "wrdata bandgap_down.dat v(vref) i(vsupply) v(ready) v(vdd)",
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -347,32 +350,42 @@ def read_transfer(path, rows):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def read_bandgap_points(log, temperatures):
-    """VREF, supply current, READY and VDD at each temperature of the run."""
-    rows = []
-    for line in log.splitlines():
-        if not line.startswith("bandgap_point"):
-            continue
-        fields = line.split()[1:]
-        if len(fields) != 5:
-            raise ValueError(f"bandgap point with {len(fields)} fields: {line!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"unparsed bandgap point: {line!r}") from None
-    rows = np.array(rows).reshape(-1, 5)
-    if len(rows) != len(temperatures) or not np.allclose(rows[:, 0], temperatures):
-        raise ValueError(f"{len(rows)} bandgap points for {len(temperatures)} temperatures")
-    return {"celsius": rows[:, 0], "vref": rows[:, 1], "supply_ua": -1e6 * rows[:, 2],
-            "ready": rows[:, 3], "vdd": rows[:, 4]}
+def read_sweep(path, celsius):
+    """VREF, supply current, READY and VDD at each temperature of one sweep, in sweep order."""
+    scale, values = read_columns(path, 4, len(celsius))
+    if not np.allclose(scale, celsius):
+        raise ValueError(f"{path} does not sweep {celsius[0]:g} to {celsius[-1]:g} C")
+    return {"celsius": scale, "vref": values[:, 0], "supply_ua": -1e6 * values[:, 1],
+            "ready": values[:, 2], "vdd": values[:, 3]}
 
 
-def check_bandgap_points(points):
-    """A false operating point or READY low voids the run."""
-    if np.any(points["supply_ua"] < 0.2) or np.any(points["supply_ua"] > 10):
-        raise ValueError("supply current outside 0.2 to 10 uA, false operating point")
-    if np.any(points["ready"] < 0.9 * points["vdd"]):
-        raise ValueError("READY low at an operating point")
+def valid_points(points):
+    """A false operating point shows as a supply current far from the budget, or READY low."""
+    return ((points["supply_ua"] >= 0.2) & (points["supply_ua"] <= 10)
+            & (points["ready"] >= 0.9 * points["vdd"]))
+
+
+def merge_sweeps(up, down, temperatures, tolerance=1e-4):
+    """Each temperature from whichever sweep found the true operating point.
+
+    down runs in the opposite order to up. Where both are valid they must
+    agree, and a temperature where neither is valid voids the run."""
+    down = {name: values[::-1] for name, values in down.items()}
+    if not np.allclose(up["celsius"], down["celsius"]):
+        raise ValueError("the two sweeps do not cover the same temperatures")
+    valid_up, valid_down = valid_points(up), valid_points(down)
+    both = valid_up & valid_down
+    if np.any(np.abs(up["vref"][both] - down["vref"][both]) > tolerance):
+        raise ValueError("the two sweeps disagree on VREF")
+    missing = ~(valid_up | valid_down)
+    if np.any(missing):
+        raise ValueError(f"no true operating point at {up['celsius'][missing]} C, "
+                         "supply current outside 0.2 to 10 uA or READY low")
+    rows = [np.flatnonzero(np.isclose(up["celsius"], value)) for value in temperatures]
+    if any(len(row) != 1 for row in rows):
+        raise ValueError("a temperature of the model is not on the sweep")
+    rows = [int(row[0]) for row in rows]
+    return {name: np.where(valid_up, up[name], down[name])[rows] for name in up}
 
 
 def read_tagged(log, name):
@@ -612,8 +625,8 @@ def main():
     points = [model_point(Tables(run_dir, celsius, supply)) for celsius in TEMPERATURES]
     vref_model = np.array([point["vref"] for point in points])
     vref_tc = vref_model + np.array([tc_shift(point, celsius) for point, celsius in zip(points, TEMPERATURES)])
-    bandgap = read_bandgap_points(logs["bandgap"], TEMPERATURES)
-    check_bandgap_points(bandgap)
+    bandgap = merge_sweeps(read_sweep(run_dir / "bandgap_up.dat", SWEEP_CELSIUS),
+                           read_sweep(run_dir / "bandgap_down.dat", SWEEP_CELSIUS[::-1]), TEMPERATURES)
     agreement = ref.agreement_mv(vref_model, bandgap["vref"])
     write_table(run_dir / "vref_temperature.csv", TEMPERATURES, bandgap["vref"], vref_model)
 

@@ -230,27 +230,53 @@ def test_noise_that_does_not_add_up_fails():
         ref.group_noise({("xbandgap", "xq1"): 3e-4}, 5e-4)
 
 
-def test_bandgap_points_are_read_in_order():
-    points = bench.read_bandgap_points((CASES / "model_bandgap.log").read_text(), [0, 27, 70])
-    assert points["vref"] == pytest.approx([0.601202, 0.60113, 0.59972])
-    assert points["supply_ua"] == pytest.approx([0.98, 0.99, 1.01])
-    bench.check_bandgap_points(points)
+UP   = np.array([0.0, 1.0, 2.0])
+DOWN = UP[::-1]
 
 
-def test_missing_or_garbled_bandgap_points_fail():
-    with pytest.raises(ValueError):
-        bench.read_bandgap_points((CASES / "model_bandgap_truncated.log").read_text(), [0, 27, 70])
-    with pytest.raises(ValueError):
-        bench.read_bandgap_points((CASES / "model_bandgap_garbled.log").read_text(), [0, 27, 70])
-    with pytest.raises(ValueError):
-        bench.read_bandgap_points((CASES / "model_bandgap.log").read_text(), [0, 25, 70])
+def test_sweeps_merge_around_a_false_point():
+    up = bench.read_sweep(CASES / "model_sweep_up.dat", UP)
+    down = bench.read_sweep(CASES / "model_sweep_down.dat", DOWN)
+    assert list(bench.valid_points(up)) == [True, False, True]
+    points = bench.merge_sweeps(up, down, [0.0, 1.0, 2.0])
+    assert points["vref"] == pytest.approx([0.601202, 0.601207, 0.601210])
+    assert points["supply_ua"] == pytest.approx([0.98, 0.981, 0.982])
+    again = bench.merge_sweeps(reverse(down), reverse(up), [2.0, 0.0])
+    assert again["vref"] == pytest.approx([0.601210, 0.601202])
 
 
-def test_false_operating_point_fails():
-    points = bench.read_bandgap_points((CASES / "model_bandgap.log").read_text(), [0, 27, 70])
-    points["supply_ua"][1] = 45.0
+def reverse(points):
+    return {name: values[::-1] for name, values in points.items()}
+
+
+def test_a_temperature_with_no_true_point_fails():
+    up = bench.read_sweep(CASES / "model_sweep_up.dat", UP)
+    down = bench.read_sweep(CASES / "model_sweep_down_false.dat", DOWN)
+    with pytest.raises(ValueError, match="no true operating point"):
+        bench.merge_sweeps(up, down, [0.0, 1.0, 2.0])
+
+
+def test_sweeps_that_disagree_fail():
+    up = bench.read_sweep(CASES / "model_sweep_up.dat", UP)
+    down = bench.read_sweep(CASES / "model_sweep_down.dat", DOWN)
+    down["vref"] = down["vref"] + 1e-3
+    with pytest.raises(ValueError, match="disagree"):
+        bench.merge_sweeps(up, down, [0.0, 2.0])
+
+
+def test_missing_truncated_garbled_or_misordered_sweeps_fail():
     with pytest.raises(ValueError):
-        bench.check_bandgap_points(points)
+        bench.read_sweep(CASES / "model_sweep_absent.dat", UP)
+    with pytest.raises(ValueError):
+        bench.read_sweep(CASES / "model_sweep_truncated.dat", UP)
+    with pytest.raises(ValueError):
+        bench.read_sweep(CASES / "model_sweep_garbled.dat", UP)
+    with pytest.raises(ValueError):
+        bench.read_sweep(CASES / "model_sweep_up.dat", DOWN)
+    up = bench.read_sweep(CASES / "model_sweep_up.dat", UP)
+    down = bench.read_sweep(CASES / "model_sweep_down.dat", DOWN)
+    with pytest.raises(ValueError):
+        bench.merge_sweeps(up, down, [0.0, 5.0])
 
 
 def test_wrdata_columns_are_read_and_checked():
