@@ -196,8 +196,9 @@ def bandgap_deck(header, netlist, supply):
     The operating point is taken rather than the end of a start-up
     transient, because the released clamp node charges by leakage alone and
     at ff_hot and 70 C still moves VREF by about 0.8 mV from 16 to 50 us.
-    Each sweep starts a point from the last one, yet one point of a sweep
-    has been seen to land at 1.03 V and 23 uA, so both directions are run."""
+    Each sweep starts a point from the last one, yet a point can still land
+    on a false operating point with the supply current reversed, so both
+    directions are run."""
     lines = [preamble("model bandgap: VREF loaded by the reset over temperature", header, netlist),
              f"vsupply supply 0 dc {supply:g}",
              "rsupply supply vdd 10",

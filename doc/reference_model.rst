@@ -76,8 +76,8 @@ listed below.
        point, at the corner temperature
      - 1-sigma errors of each device
    * - bandgap
-     - the bandgap and the reset at the corner supply, operating point at
-       each temperature
+     - the bandgap and the reset at the corner supply, operating point swept
+       from 0 to 70 C and back in 1 C steps
      - VREF of the schematic
    * - noise
      - the bandgap and the reset, ``.noise`` from 10 Hz to 10 MHz and an
@@ -91,6 +91,16 @@ alone, and at ff_hot and 70 C it still moved VREF by 0.78 mV between 16 us
 operating point of 0.59746 V. That transient was run once by hand on the
 ff_hot header of the model run, outside the bench.
 
+The sweep starts each point from the last, but it often falls back on gmin
+stepping, and a point can then land on a false operating point with the
+supply current reversed (VREF at 1.54 V at ff_hot and 1 C on the way up).
+Each temperature is therefore taken from a sweep whose point draws 0.2 to
+10 uA with READY high. The two sweeps must agree within 0.1 mV where both
+are valid, and a temperature that neither sweep solves voids the run. In the
+runs below that ff_hot point was the only one replaced, and the points agree
+within 2 uV with the fresh operating points that an earlier cut of the bench
+took at each temperature.
+
 Note that res_xhigh_po keeps its value over temperature in ngspice, because
 its body is a voltage-dependent expression that drops the kit's coefficient.
 The resistor values in the model are those that ngspice gives, so model and
@@ -102,7 +112,7 @@ coefficient would change.
 
 Every figure in this section comes from the run
 ``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot``
-(folder ``build/signoff/nerith.sim.model``) at commit dde0a2f. The model
+(folder ``build/signoff/nerith.sim.model``) at commit c0daa75. The model
 agrees with the schematic within 0.08 mV at every corner, against the
 specification's 5 mV (row model_agreement).
 
@@ -457,8 +467,10 @@ offset gain. The noise of the degeneration resistors is not estimated.
 VEB slope of -2 mV/K, :math:`V_T \ln 8 / R_0`, a doubled R2), every error
 gain against the unlinearised loop, and the bench's readers against missing
 and garbled outputs. The planted fault ``tests/faults/q2_array_one_short.patch``
-leaves one of the eight Q2 devices out. Applied to a copy of the project and
-run with ``signoff sim signoff/nerith.toml model --corner tt``, it gave
-agreement_mv = 23.5, the largest gap over 0 to 70 C, and model_agreement
-failed as it must. At 27 C the schematic gave 580.5 mV against the model's
+leaves one of the eight Q2 devices out. Applied to a copy of the project at
+commit c0daa75 and run with
+``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot``,
+it gave agreement_mv = 23.5 at every corner (23.53, 23.54 and 23.50, the
+largest gap over 0 to 70 C), and model_agreement failed at every corner as it
+must. At 27 C and tt the schematic gave 580.5 mV against the model's
 601.1 mV.
