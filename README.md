@@ -168,7 +168,7 @@ The other targets are listed below.
 | benches/ | one ngspice deck a bench, the source and storage parts, post scripts |
 | digital/ | core_load.sv, its model and testbenches, its synthesis script and netlister, the flow's script and configuration |
 | layout/ | gdstk script of the multiplier core and its picture |
-| model/ | gm/ID sweep, L-match fit, start-up plot, results table |
+| model/ | gm/ID sweep, L-match fit, VREF model and error budget, results and datasheet tables, plots |
 | signoff/ | configurations, the copied limits, pending |
 | crossings/ | configuration of the crossing corners, which CI does not run |
 | tests/ | pytest tests, their cases, planted faults |
