@@ -436,3 +436,44 @@ says they are from the extracted core.
    for the timer after the kick (3.15, 3.16). At ss_cold VREF is 8.1 mV from
    its operating point after 8 us and ACT makes only 6 edges from 8 to
    12 us. Not fixed.
+
+6 Model and logic
+=================
+
+6.1 False operating point in the model's temperature sweep (model, ff_hot)
+   A DC sweep of the whole bandgap over temperature starts each point from
+   the last and often falls back on gmin stepping. At ff_hot and 1 C on the
+   way up it landed on a point with VREF at 1.54 V and the supply current
+   reversed, which would have read as a 940 mV disagreement. Fixed in the
+   bench: the bandgap is swept up and down, each temperature is taken from a
+   sweep whose point draws 0.2 to 10 uA with READY high, the two sweeps must
+   agree where both are valid, and a temperature that neither solves voids the
+   run.
+
+6.2 VREF still creeping at the end of the vref transient (vref, ff_hot)
+   After the kick the bandgap's clamp node is charged by leakage alone, so at
+   ff_hot and 70 C VREF is 0.59825 V at 16 us, where the vref bench measures,
+   and 0.59747 V at 50 us, against an operating point of 0.59746 V (a hand
+   run on the model bench's ff_hot header). The model is therefore compared
+   with the operating point. The vref bench still reads up to 0.8 mV high at
+   ff_hot. Not fixed.
+
+6.3 POR_N constraint that could never be met (flow, slow)
+   The first constraints gave POR_N an input delay of 200 ns and a 20 ns
+   largest delay to the synchroniser, a path of -180 ns slack. Fixed: the
+   input delay is gone, so the 20 ns bound runs from the port, and the
+   asynchronous input keeps no hold check. The clock and the 5% derate are
+   unchanged.
+
+6.4 Kept inverters left unpowered (flow)
+   The 32 inverters of core_load are marked dont_touch, and the stock flow's
+   global connection skips such cells, so they had no VPWR or VGND in the
+   routed database. Fixed: the power grid script lifts dont_touch for that
+   step alone and sets it again. The pins were found connected in the final
+   database.
+
+6.5 One worst slack over both corners (flow)
+   The stock final report gives the worst slack over the slow and fast
+   corners together, which cannot fill slack_slow and slack_fast. Fixed: a
+   script after the final report writes each corner's worst setup and hold
+   slack, which the flow bench reads.
