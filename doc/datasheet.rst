@@ -121,5 +121,59 @@ The figures of section 4 hold under the conditions below.
 6 Reference accuracy and noise
 ==============================
 
+VREF is untrimmed. The model of the reference (``model/reference.py``)
+states it from the Banba equations with parameters taken from simulations of
+the bandgap's own devices at the same corner, and it agrees with the
+schematic within 0.073 mV over 0 to 70 C at every corner (run
+``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot`` at
+commit c0daa75, row model_agreement). The reference model document gives the
+model, its parameters and the runs in full.
+
+The error budget before trim is given below, in mV at 3 sigma (model, same
+run). The random errors are the 1-sigma spreads of 40 fixed-seed mismatch
+samples of each device, times their gains at VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF term, 3 sigma (mV)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VEB spread, Q1 and the Q2 array
+     - 1.4
+     - 1.3
+     - 1.8
+   * - Resistor ratio
+     - 5.4
+     - 5.3
+     - 5.7
+   * - OTA offset
+     - 18.6
+     - 17.5
+     - 21.7
+   * - Source mismatch
+     - 13.7
+     - 14.0
+     - 13.3
+   * - Root sum of squares
+     - 23.8
+     - 23.0
+     - 26.1
+
+The vref bench measures 6.8 to 8.1 mV at 1 sigma on the schematic (30
+fixed-seed samples at each corner and supply, runs named in the reference
+model document), against the model's 7.7 to 8.7 mV. The mean less 3 sigma
+is 572.8 to 575.6 mV and the mean plus 3 sigma 620.5 to 623.0 mV, inside the
+specified 570 to 630 mV. The OTA's input offset is the largest term.
+
+VREF noise from 10 Hz to 10 MHz is 532.3 uV rms at tt (reference bench, and
+``.noise`` of the model run, schematic). It is an estimate from ``.noise``.
+The OTA input pair (354.8 uV) and the pnps (342.5 uV, Q1 alone 264.9 uV,
+mostly flicker) dominate. The kit's res_xhigh_po makes no body noise in
+ngspice, so the resistors add only 4.4 uV there. Thermal noise of resistors of
+the same values would bring the total to an estimated 642 uV at tt, R0 being
+the largest share (model estimate, same run).
+
 7 Open items
 ============
