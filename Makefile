@@ -14,7 +14,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist layout layout_png match gmid test signoff signoff_multiplier readme crossings clean
+.PHONY: all startup netlist layout layout_png match gmid test signoff signoff_multiplier readme crossings curves clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -116,6 +116,28 @@ crossing-%:
 	    build/signoff/crossings.sim.$*/spec/$*/ build/crossings/$*.$$corner/ \
 	    || echo "$* $$corner left no run log" >> build/crossings/$*.status; \
 	done
+
+# ----------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ----------------------------------------------------------------------------
+
+CURVES_RUN     = build/curves
+CURVES_BENCHES = efficiency_sweep limiter_sweep clamp harvest
+CURVES_SIM     = signoff sim curves/nerith.toml $(CURVES_BENCHES) -j 3 --out $(CURVES_RUN)
+
+# signoff empties its output folder first, so run.txt is written after it.
+curves: layout
+	@mkdir -p build; \
+	start=$$(date +%s); begun=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	commit=$$(git describe --always --dirty --abbrev=7); \
+	$(CURVES_SIM) 2>&1 | tee build/curves.log; \
+	status=$${PIPESTATUS[0]}; \
+	{ echo "command: $(CURVES_SIM)"; echo "commit: $$commit"; echo "start: $$begun"; \
+	  echo "end: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "minutes: $$(( ($$(date +%s) - start + 30) / 60 ))"; echo "status: exit $$status"; \
+	} > $(CURVES_RUN)/run.txt; \
+	$(PYTHON) model/plot_curves.py $(CURVES_RUN) curves/nerith.toml doc || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
