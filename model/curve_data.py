@@ -85,13 +85,15 @@ def read_figures(path, names):
 # ----------------------------------------------------------------------------
 
 def sweep_powers(config, row="efficiency_curve"):
-    """Available powers in dBm of the efficiency row's sweep."""
+    """Available powers in dBm of the efficiency row's sweep, as written there."""
     try:
         data = tomllib.loads(Path(config).read_text())
         spec = next(entry for entry in data.get("spec", []) if entry["name"] == row)
-        powers = [float(power) for power in spec["at"]["p_dbm"]]
-    except (OSError, tomllib.TOMLDecodeError, StopIteration, KeyError, TypeError, ValueError) as error:
+        powers = list(spec["at"]["p_dbm"])
+    except (OSError, tomllib.TOMLDecodeError, StopIteration, KeyError, TypeError) as error:
         raise ValueError(f"{config} gives no p_dbm sweep for {row}: {error!r}") from error
+    if not all(isinstance(power, (int, float)) and not isinstance(power, bool) for power in powers):
+        raise ValueError(f"{config}: the powers of {row} must be numbers")
     if not powers or powers != sorted(set(powers)):
         raise ValueError(f"{config}: the powers of {row} must rise without repeats")
     return powers
@@ -140,8 +142,11 @@ def current_at(supply, current, level):
 # ----------------------------------------------------------------------------
 
 def point_folder(bench_folder, corner, power):
-    """Folder of one sweep point, as signoff names it (tt_p_dbm_-13.0)."""
-    return Path(bench_folder) / f"{corner}_p_dbm_{float(power)}"
+    """Folder of one sweep point, as signoff names it from the configuration.
+
+    signoff writes the power as the TOML gave it, so -13 is tt_p_dbm_-13 and
+    -13.0 is tt_p_dbm_-13.0."""
+    return Path(bench_folder) / f"{corner}_p_dbm_{power}"
 
 
 def efficiency_points(bench_folder, corners, powers):

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -11,9 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from curve_data import (CORNERS, EFFICIENCY_FIGURES, PointFailed, clamp_run, corner_runs,
-                        current_at, efficiency_points, limiter_run, netlist_sources, read_figures,
-                        sweep_powers)
+from curve_data import (CORNERS, clamp_run, corner_runs, current_at, efficiency_points, limiter_run,
+                        netlist_sources, read_figures, sweep_powers)
 
 RUN_KEYS        = ["command", "commit", "start", "end", "minutes"]
 TABLE_VDD_V     = [1.3, 1.5, 1.75, 1.8, 2.0, 2.2]
@@ -78,6 +78,7 @@ def plot_efficiency(path, powers, points, failures, run_name):
     axis.set_xlabel("available power (dBm)")
     axis.set_ylabel("efficiency (%)")
     axis.set_xlim(powers[0] - 1, powers[-1] + 1)
+    axis.set_xticks(powers)
     axis.set_ylim(bottom=-2)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
@@ -120,120 +121,153 @@ def plot_limiter(path, limiter, clamps, run_name):
 # Tables
 # ----------------------------------------------------------------------------
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
+def simple_table(header, rows):
+    widths = [max(len(row[index]) for row in [header] + rows) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
-def cell(points, corner, power, name, digits):
-    figures = points.get((corner, power))
+def paragraph(text):
+    return textwrap.fill(text, width=78, break_on_hyphens=False)
+
+
+def figure_cell(figures, name, digits):
     return "no figure" if figures is None else f"{figures[name]:.{digits}f}"
+
+
+def power_table(powers, points, name, digits):
+    rows = [[f"{power:g}"] + [figure_cell(points.get((corner, power)), name, digits)
+                              for corner in CORNERS] for power in powers]
+    return simple_table(["Power (dBm)"] + CORNERS, rows)
+
+
+def device_table(powers, points):
+    rows = []
+    for power in powers:
+        row = [f"{power:g}"]
+        for corner in CORNERS:
+            figures = points.get((corner, power))
+            row.append("no figure" if figures is None else
+                       f"{figures['vds_max_v']:.2f} / {figures['vgs_max_v']:.2f}")
+        rows.append(row)
+    return simple_table(["Power (dBm)"] + CORNERS, rows)
+
+
+def limiter_table(limiter):
+    rows = []
+    for level in TABLE_VDD_V:
+        row = [f"{level:g}"]
+        for corner in CORNERS:
+            row.append("no figure" if corner not in limiter else
+                       f"{current_at(limiter[corner][1], limiter[corner][2], level):.4g}")
+        rows.append(row)
+    return simple_table(["VDD (V)"] + CORNERS, rows)
+
+
+def clamp_table(limiter, clamps):
+    rows = []
+    for corner in CORNERS:
+        row = [corner]
+        if corner in clamps:
+            row.append(f"{clamps[corner]:.3f}")
+        else:
+            row.append("no figure")
+        if corner in clamps and corner in limiter:
+            row.append(f"{current_at(limiter[corner][1], limiter[corner][2], clamps[corner]):.4g}")
+        else:
+            row.append("no figure")
+        rows.append(row)
+    return simple_table(["Corner", "Clamp level (V)", "Limiter current (uA)"], rows)
 
 
 def document(run, folder, powers, points, failures, harvest, limiter, clamps, other_failures):
     run_name = f"{folder} (make curves, commit {run['commit']}, {run['start']})"
-    lines = [
+    banner = [
         ".. ----------------------------------------------------------------------------",
         ".. curves.rst",
         ".. Efficiency and limiter curves, written by model/plot_curves.py",
         ".. ----------------------------------------------------------------------------",
+    ]
+    lines = banner + [
         "",
         "=====================",
         "nerith sweep curves",
         "=====================",
         "",
-        "This page and its two plots are written by model/plot_curves.py from the run in "
-        f"{folder}, made by ``make curves`` on commit {run['commit']} from {run['start']} to "
-        f"{run['end']}. The run took {float(run['minutes']):.0f} minutes on three ngspice "
-        "processes of one thread each, so it is kept out of CI.",
+        paragraph(
+            "This page and its two plots are written by model/plot_curves.py from the run in "
+            f"{folder}, made by ``make curves`` from {run['start']} to {run['end']} on the "
+            f"decks, cells and layout script of commit {run['commit']}. The run took "
+            f"{float(run['minutes']):.0f} minutes on three ngspice processes of one thread "
+            "each, so it is kept out of CI. Its command was "
+            f"``{run['command']}``."),
         "",
         "1 Efficiency against available power",
         "=====================================",
         "",
-        "The efficiency comes from the extracted multiplier core (capacitance only), driven as "
-        "in the harvest testbench: a 50 ohm source at 900 MHz, the L-match fitted at typical "
-        "and -13 dBm and held fixed at every power and corner, 20 pF of kit MIM capacitors and "
-        "a 240 kohm load. There is no limiter in this testbench, so above about -10 dBm the "
-        "output rises past the 1.8 V rating of the devices. Each point is a 20 us transient "
-        "from a start state scaled to the power, and the efficiency is the load power over the "
-        "available power in the last 100 ns. A point gives no figure when the output has not "
-        "settled to within 1% of efficiency.",
+        paragraph(
+            "The efficiency comes from the extracted multiplier core (capacitance only), "
+            "driven as in the harvest testbench: a 50 ohm source at 900 MHz, the L-match "
+            "fitted at typical and -13 dBm and held fixed at every power and corner, 20 pF of "
+            "kit MIM capacitors and a 240 kohm load. Each point is a 20 us transient from a "
+            "start state scaled to the power, and the efficiency is the load power over the "
+            "available power in the last 100 ns. A point gives no figure when the output "
+            "still has more than 1% of efficiency to gain or lose, judged from its decay over "
+            "the last 2 us."),
         "",
         ".. image:: efficiency.png",
         "",
         "The efficiency in percent at each power and corner is given below.",
         "",
     ]
-    lines += list_table(["Power (dBm)"] + CORNERS,
-                        [[f"{power:g}"] + [cell(points, corner, power, "efficiency_pct", 1)
-                                           for corner in CORNERS] for power in powers],
-                        [16, 14, 14, 14])
+    lines += power_table(powers, points, "efficiency_pct", 1)
     lines += ["", "The output voltage in volts is given below.", ""]
-    lines += list_table(["Power (dBm)"] + CORNERS,
-                        [[f"{power:g}"] + [cell(points, corner, power, "vout_v", 3)
-                                           for corner in CORNERS] for power in powers],
-                        [16, 14, 14, 14])
-    lines += ["", "The largest drain-source and gate-source voltages of the multiplier's "
-              "transistors over the last 100 ns are given below in volts, at each corner as "
-              "drain-source over gate-source.", ""]
-    lines += list_table(["Power (dBm)"] + CORNERS,
-                        [[f"{power:g}"] + [
-                            "no figure" if (corner, power) not in points else
-                            f"{points[(corner, power)]['vds_max_v']:.2f} / "
-                            f"{points[(corner, power)]['vgs_max_v']:.2f}" for corner in CORNERS]
-                         for power in powers],
-                        [16, 14, 14, 14])
-    lines += ["", "The harvest testbench ran in the same run, at -13 dBm from its own start "
-              "state. The table below sets its efficiency in percent beside the sweep's.", ""]
-    lines += list_table(["Testbench"] + CORNERS,
-                        [["harvest"] + [f"{harvest[corner]:.2f}" if corner in harvest else "no figure"
-                                        for corner in CORNERS],
-                         ["efficiency_sweep"] + [cell(points, corner, -13.0, "efficiency_pct", 2)
-                                                 for corner in CORNERS]],
-                        [20, 14, 14, 14])
+    lines += power_table(powers, points, "vout_v", 3)
+    lines += ["", paragraph(
+        "The testbench holds no limiter, so the output and the device voltages keep rising "
+        "with power. The largest drain-source and gate-source voltages of the multiplier's "
+        "transistors over the last 100 ns are given below in volts (drain-source / "
+        "gate-source). Where they pass 1.8 V the devices are outside their rating, and the "
+        "efficiency there says only what the models give."), ""]
+    lines += device_table(powers, points)
+    lines += ["", paragraph(
+        "The harvest testbench ran in the same run, at -13 dBm from its own start state. "
+        "Its efficiency in percent is set beside the sweep's below."), ""]
+    harvest_row = ["harvest"] + [f"{harvest[corner]:.2f}" if corner in harvest else "no figure"
+                                 for corner in CORNERS]
+    sweep_row = ["efficiency_sweep"] + [figure_cell(points.get((corner, -13.0)), "efficiency_pct", 2)
+                                        for corner in CORNERS]
+    lines += simple_table(["Testbench"] + CORNERS, [harvest_row, sweep_row])
 
-    lines += ["", "2 Limiter current against VDD",
-              "==============================", "",
-              "The limiter current comes from the limiter's schematic, with its estimated wire "
-              "loads, on a DC sweep of VDD from 0 to 2.2 V in 10 mV steps. It is the whole "
-              "current that the limiter draws from VDD. The clamp level is the highest VDD of "
-              "the clamp testbench in the same run (nerith with the extracted multiplier at "
-              "0 dBm, no load, from zero).",
+    lines += ["", "2 Limiter current against VDD", "==============================", "",
+              paragraph(
+                  "The limiter current comes from the limiter's schematic, with its estimated "
+                  "wire loads, on a DC sweep of VDD from 0 to 2.2 V in 10 mV steps. It is the "
+                  "whole current that the limiter draws from VDD."),
               "", ".. image:: limiter_current.png", "",
               "The limiter current in microamperes at each VDD and corner is given below.", ""]
-    table_rows = []
-    for level in TABLE_VDD_V:
-        row = [f"{level:g}"]
-        for corner in CORNERS:
-            row.append("no figure" if corner not in limiter else
-                       f"{current_at(limiter[corner][1], limiter[corner][2], level):.4g}")
-        table_rows.append(row)
-    clamp_row = ["clamp level"]
-    level_row = ["clamp level (V)"]
-    for corner in CORNERS:
-        if corner in clamps and corner in limiter:
-            level = clamps[corner]
-            level_row.append(f"{level:.3f}")
-            clamp_row.append(f"{current_at(limiter[corner][1], limiter[corner][2], level):.4g}")
-        else:
-            level_row.append("no figure")
-            clamp_row.append("no figure")
-    lines += list_table(["VDD (V)"] + CORNERS, table_rows + [level_row, clamp_row], [20, 14, 14, 14])
+    lines += limiter_table(limiter)
+    lines += ["", paragraph(
+        "The clamp level is the highest VDD of the clamp testbench in the same run, nerith "
+        "with the extracted multiplier at 0 dBm with no load, from zero. The table below gives "
+        "it with the limiter current of the sweep at that VDD."), ""]
+    lines += clamp_table(limiter, clamps)
 
     lines += ["", "3 Failures", "==========", ""]
     every = {**{f"efficiency_sweep {corner} {power:g} dBm": reason
                 for (corner, power), reason in failures.items()}, **other_failures}
     if not every:
-        lines.append(f"Every one of the {len(powers) * len(CORNERS)} efficiency points and "
-                     "every limiter, clamp and harvest run gave its figures.")
+        lines.append(paragraph(
+            f"Every one of the {len(powers) * len(CORNERS)} efficiency points and every "
+            "limiter, clamp and harvest run gave its figures."))
     else:
-        lines += ["The runs below gave no figure, and their points are missing from the plots "
-                  "and tables.", ""]
-        lines += list_table(["Run", "Reason"], [[name, reason] for name, reason in every.items()],
-                            [30, 70])
+        lines += [paragraph("The runs below gave no figure, and their points are missing from "
+                            "the plots and tables."), ""]
+        lines += simple_table(["Run", "Reason"], [[name, reason] for name, reason in every.items()])
     return "\n".join(lines) + "\n", run_name
 
 

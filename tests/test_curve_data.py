@@ -81,7 +81,12 @@ def test_figures_beside_an_error_fail(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_powers_come_from_the_row():
-    assert sweep_powers(CASES / "sweep.toml") == [-20.0, -13.0, 0.0]
+    assert sweep_powers(CASES / "sweep.toml") == [-20, -13, 0]
+
+
+def test_text_power_fails():
+    with pytest.raises(ValueError, match="numbers"):
+        sweep_powers(CASES / "sweep_garbled.toml")
 
 
 def test_unsorted_powers_fail():
@@ -116,11 +121,18 @@ def test_missing_values_fail():
 # ----------------------------------------------------------------------------
 
 def test_each_point_is_kept_or_failed_on_its_own():
-    points, failures = efficiency_points(CASES / "runs", ["tt"], [-20, -13, -7])
-    assert list(points) == [("tt", -13.0)]
+    points, failures = efficiency_points(CASES / "runs", ["tt"], [-20, -13, -7, -3.5])
+    assert list(points) == [("tt", -13.0), ("tt", -3.5)]
     assert points[("tt", -13.0)]["vout_v"] == pytest.approx(1.91045)
+    assert points[("tt", -3.5)]["efficiency_pct"] == pytest.approx(36.5)
     assert "not settled" in failures[("tt", -20.0)]
     assert "cannot read" in failures[("tt", -7.0)]
+
+
+def test_point_folders_follow_the_written_power():
+    points, failures = efficiency_points(CASES / "runs", ["tt"], [-13.0])
+    assert not points
+    assert "tt_p_dbm_-13.0" in failures[("tt", -13.0)]
 
 
 def test_clamp_level_per_corner():
