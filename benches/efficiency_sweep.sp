@@ -24,11 +24,13 @@ vlevel   level 0 dc {p_dbm}
 * ----------------------------------------------------------------------------
 
 * The output starts at the voltage that a first 14 us run of this deck at tt
-* settled towards at each power, so that 20 us is enough at every corner.
-* The output settles with a time constant of about 5 us at -20 dBm.
+* settled towards at each power. Its time constant is about 5 us at -20 dBm
+* at tt and 13 us at ss_cold, so the low powers run longer.
 .param efficiency_guess = {p_dbm < -18 ? 0.081 : p_dbm < -14.5 ? 0.219 : p_dbm < -11.5 ? 0.303
 +                        : p_dbm < -8 ? 0.344 : p_dbm < -4.5 ? 0.368 : p_dbm < -1.5 ? 0.346 : 0.281}
 .param vout_start = {sqrt(efficiency_guess * 1e-3 * pwr(10, p_dbm / 10) * 240k)}
+.param stop_time  = {p_dbm < -14.5 ? 50u : p_dbm < -11.5 ? 30u : 14u}
+.csparam stop_time = {stop_time}
 .ic v(vout)={vout_start} v(xdut.out_1)={0.34 * vout_start} v(xdut.out_2)={0.67 * vout_start}
 + v(xdut.ngate_1)={0.21 * vout_start} v(xdut.ngate_2)={0.6 * vout_start} v(xdut.ngate_3)={0.96 * vout_start}
 + v(xdut.pgate_1)={0.19 * vout_start} v(xdut.pgate_2)={0.52 * vout_start} v(xdut.pgate_3)={0.85 * vout_start}
@@ -45,19 +47,27 @@ save v(vout) v(rf) v(level) v(xsource.open) v(xsource.input) v(xsource.coil)
 + v(xdut.pump_1) v(xdut.pump_2) v(xdut.pump_3)
 + v(xdut.ngate_1) v(xdut.ngate_2) v(xdut.ngate_3)
 + v(xdut.pgate_1) v(xdut.pgate_2) v(xdut.pgate_3)
-tran 20p 20u 0 20p uic
+
+* windows of 100 ns at the end and 1 us and 2 us before it
+let last_to = stop_time
+let last_from = last_to - 100n
+let second_to = last_to - 1u
+let second_from = second_to - 100n
+let first_to = last_to - 2u
+let first_from = first_to - 100n
+tran 20p $&stop_time 0 20p uic
 
 * power terms over the last 100 ns
 let p_avail = 1e-3 * 10^(v(level)[0] / 10)
 let p_load = v(vout) * v(vout) / 240k
 let p_input = (v(xsource.open) - v(xsource.input)) / 50 * v(xsource.input)
 let p_coil = (v(xsource.coil) - v(rf)) * (v(xsource.coil) - v(rf)) / 20.2
-meas tran out_first avg v(vout) from=17.9u to=18u
-meas tran out_second avg v(vout) from=18.9u to=19u
-meas tran out_last avg v(vout) from=19.9u to=20u
-meas tran load_w avg p_load from=19.9u to=20u
-meas tran input_w avg p_input from=19.9u to=20u
-meas tran coil_w avg p_coil from=19.9u to=20u
+meas tran out_first avg v(vout) from=$&first_from to=$&first_to
+meas tran out_second avg v(vout) from=$&second_from to=$&second_to
+meas tran out_last avg v(vout) from=$&last_from to=$&last_to
+meas tran load_w avg p_load from=$&last_from to=$&last_to
+meas tran input_w avg p_input from=$&last_from to=$&last_to
+meas tran coil_w avg p_coil from=$&last_from to=$&last_to
 
 * multiplier device voltages over the last 100 ns
 let vds_all = abs(v(xdut.pump_1))
@@ -94,8 +104,8 @@ let vgs_next = abs(v(xdut.pgate_3) - v(vout))
 let vgs_all = (vgs_all + vgs_next + abs(vgs_all - vgs_next)) / 2
 let vgs_next = abs(v(xdut.pgate_3) - v(xdut.pump_3))
 let vgs_all = (vgs_all + vgs_next + abs(vgs_all - vgs_next)) / 2
-meas tran vds_peak max vds_all from=19.9u to=20u
-meas tran vgs_peak max vgs_all from=19.9u to=20u
+meas tran vds_peak max vds_all from=$&last_from to=$&last_to
+meas tran vgs_peak max vgs_all from=$&last_from to=$&last_to
 
 * Settling check. The two last 1 us steps of the output give its decay ratio,
 * and the geometric rest of the decay is what the output still has to move.
@@ -109,7 +119,7 @@ if abs(step_last) > 10u
     let decaying = 0
   else
     let ratio = step_last / step_first
-    if ratio <= 0 or ratio >= 0.9
+    if ratio <= 0 or ratio >= 0.97
       let decaying = 0
     else
       let rest = abs(step_last) * ratio / (1 - ratio)
