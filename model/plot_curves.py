@@ -213,11 +213,12 @@ def document(run, folder, powers, points, failures, harvest, limiter, clamps, ot
             "The efficiency comes from the extracted multiplier core (capacitance only), "
             "driven as in the harvest testbench: a 50 ohm source at 900 MHz, the L-match "
             "fitted at typical and -13 dBm and held fixed at every power and corner, 20 pF of "
-            "kit MIM capacitors and a 240 kohm load. Each point is a 20 us transient from a "
-            "start state scaled to the power, and the efficiency is the load power over the "
-            "available power in the last 100 ns. A point gives no figure when the output "
-            "still has more than 1% of efficiency to gain or lose, judged from its decay over "
-            "the last 2 us."),
+            "kit MIM capacitors and a 240 kohm load. Each point is a transient from a start "
+            "state scaled to the power, run longer at the low powers, where the output settles "
+            "slowest. The efficiency is the load power over the available power in the last "
+            "100 ns. A point gives no figure when the output "
+            "has still to move far enough to change its efficiency by more than 1% of its "
+            "value, as judged from the decay of the output over the last 2 us."),
         "",
         ".. image:: efficiency.png",
         "",
