@@ -27,6 +27,7 @@ LIMITER_TOP_V      = 2.2
 SOURCES            = {"schematic": "schematic", "configured": "extracted"}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+OUTPUT_LINE = re.compile(r"^\s*out_last\s*=\s*(\S+)\s+from=")
 ERROR_LINE  = re.compile(r"^\s*error:\s*(.*?)\s*$", re.IGNORECASE)
 
 
@@ -149,8 +150,27 @@ def point_folder(bench_folder, corner, power):
     return Path(bench_folder) / f"{corner}_p_dbm_{power}"
 
 
+def last_output(path):
+    """Output voltage of a point's last 100 ns, from its measure line, or None."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        return None
+    for line in lines:
+        match = OUTPUT_LINE.match(line)
+        if match:
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                return None
+            return value if math.isfinite(value) else None
+    return None
+
+
 def efficiency_points(bench_folder, corners, powers):
-    """Figures of every corner and power, and the reason of each that failed."""
+    """Figures of every corner and power, and the reason of each that failed.
+
+    An unsettled point's reason also gives the output it had reached."""
     points = {}
     failures = {}
     for corner in corners:
@@ -158,7 +178,11 @@ def efficiency_points(bench_folder, corners, powers):
             log = point_folder(bench_folder, corner, power) / "run.log"
             try:
                 points[(corner, float(power))] = read_figures(log, EFFICIENCY_FIGURES)
-            except (PointFailed, ValueError) as error:
+            except PointFailed as error:
+                output = last_output(log)
+                reached = "" if output is None else f" (output at {output:.4g} V at the end)"
+                failures[(corner, float(power))] = f"{error}{reached}"
+            except ValueError as error:
                 failures[(corner, float(power))] = str(error)
     return points, failures
 

@@ -129,6 +129,11 @@ def test_each_point_is_kept_or_failed_on_its_own():
     assert "cannot read" in failures[("tt", -7.0)]
 
 
+def test_unsettled_point_gives_its_last_output():
+    _, failures = efficiency_points(CASES / "runs", ["tt"], [-20])
+    assert "output at 0.619 V" in failures[("tt", -20.0)]
+
+
 def test_point_folders_follow_the_written_power():
     points, failures = efficiency_points(CASES / "runs", ["tt"], [-13.0])
     assert not points
