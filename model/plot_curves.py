@@ -236,8 +236,11 @@ def document(run, folder, powers, points, failures, harvest, limiter, clamps, ot
         "efficiency there says only what the models give."), ""]
     lines += device_table(powers, points)
     lines += ["", paragraph(
-        "The harvest testbench ran in the same run, at -13 dBm from its own start state. "
-        "Its efficiency in percent is set beside the sweep's below."), ""]
+        "The harvest testbench ran in the same run at -13 dBm. It starts every corner from "
+        "the state that its output settles to at tt and runs for 5 us, whereas a sweep "
+        "point gives a figure only once its output has settled, so the two differ where a "
+        "corner moves the output away from that state. The efficiency of both in percent "
+        "is given below."), ""]
     harvest_row = ["harvest"] + [f"{harvest[corner]:.2f}" if corner in harvest else "no figure"
                                  for corner in CORNERS]
     sweep_row = ["efficiency_sweep"] + [figure_cell(points.get((corner, -13.0)), "efficiency_pct", 2)
