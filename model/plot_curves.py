@@ -50,10 +50,17 @@ def harvest_run(folder):
     return read_figures(folder / "run.log", ["efficiency_pct"])["efficiency_pct"]
 
 
-def require_source(sources, row, kind):
-    found = sources.get(row, set())
-    if found != {kind}:
-        raise ValueError(f"row {row} ran on {sorted(found) or 'nothing'}, not on the {kind} alone")
+def require_source(sources, rows, kind):
+    """The first of rows that signoff tabled must have run on kind alone.
+
+    signoff leaves a row out of values.csv when any of its runs gave no value,
+    so the harvest row of the same run, on the same multiplier, stands in for
+    an efficiency curve with a failed point."""
+    row = next((row for row in rows if row in sources), None)
+    if row is None:
+        raise ValueError(f"none of {', '.join(rows)} is in values.csv")
+    if sources[row] != {kind}:
+        raise ValueError(f"row {row} ran on {sorted(sources[row])}, not on the {kind} alone")
 
 
 # ----------------------------------------------------------------------------
@@ -289,8 +296,8 @@ def main(argv):
     powers = sweep_powers(config)
 
     sources = netlist_sources(spec / "values.csv")
-    require_source(sources, "efficiency_curve", "extracted")
-    require_source(sources, "limiter_curve", "schematic")
+    require_source(sources, ["efficiency_curve", "efficiency"], "extracted")
+    require_source(sources, ["limiter_curve"], "schematic")
 
     points, failures = efficiency_points(spec / "efficiency_sweep", CORNERS, powers)
     limiter, limiter_failures = corner_runs(spec / "limiter_sweep", CORNERS, limiter_run)
@@ -310,7 +317,7 @@ def main(argv):
 
     missed = len(failures) + len(other_failures)
     if missed:
-        print(f"{missed} runs gave no figure; they are listed in {doc / 'curves.rst'}")
+        print(f"runs without a figure: {missed}, listed in {doc / 'curves.rst'}")
         return 1
     return 0
 

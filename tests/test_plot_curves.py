@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from plot_curves import clamp_table, read_run, simple_table
+from plot_curves import clamp_table, read_run, require_source, simple_table
 
 
 def test_run_record_is_read(tmp_path):
@@ -49,3 +49,12 @@ def test_clamp_current_is_read_at_the_clamp_level():
     lines = clamp_table({"tt": ({}, supply, current)}, {"tt": 1.5})
     assert "tt       1.500            20" in lines
     assert any(line.startswith("ss_cold  no figure") for line in lines)
+
+
+def test_harvest_row_stands_in_for_a_curve_left_out():
+    sources = {"efficiency": {"extracted"}, "limiter_curve": {"schematic"}}
+    require_source(sources, ["efficiency_curve", "efficiency"], "extracted")
+    with pytest.raises(ValueError, match="extracted"):
+        require_source(sources, ["limiter_curve"], "extracted")
+    with pytest.raises(ValueError, match="none"):
+        require_source(sources, ["efficiency_curve"], "extracted")
