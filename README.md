@@ -159,6 +159,8 @@ The other targets are listed below.
 | `make gmid` | gm/ID tables in build/gmid/ |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI, recorded in doc/crossings.rst |
 | `make readme RUN="..."` | the results table above, from build/signoff/nerith of the named run |
+| `make datasheet RUN="..."` | the datasheet's characteristics table, start-up plot and VREF plot, from build/signoff/nerith of the named run |
+| `make curves` | efficiency against available power (extracted multiplier) and limiter current against VDD (schematic) at the three corners, outside CI, about an hour on three cores, recorded in doc/curves.rst with doc/efficiency.png and doc/limiter_current.png |
 
 ## 4 Layout of the project
 
@@ -171,5 +173,6 @@ The other targets are listed below.
 | model/ | gm/ID sweep, L-match fit, VREF model and error budget, results and datasheet tables, plots |
 | signoff/ | configurations, the copied limits, pending |
 | crossings/ | configuration of the crossing corners, which CI does not run |
+| curves/ | configuration of the datasheet sweeps, which CI does not run |
 | tests/ | pytest tests, their cases, planted faults |
-| doc/ | design review, design failures, multiplier layout, crossings |
+| doc/ | datasheet and its plots, reference model, design review, design failures, multiplier layout, crossings, sweep curves |
