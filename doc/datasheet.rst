@@ -94,20 +94,45 @@ The figures of section 4 hold under the conditions below.
 
 .. figure:: efficiency.png
 
+   Efficiency into 240 kohm and 20 pF against the available power at the
+   three corners, from the extracted multiplier core with the L-match fitted
+   at -13 dBm and held fixed. Written by ``model/plot_curves.py`` from the run
+   ``make curves`` in build/curves (commit 01d4d0c, 2026-12-23 05:04 to 06:02
+   UTC), which is too long for CI. The ss_cold point at -20 dBm gave no
+   figure, because the output was still settling near 0.08 V after 50 us. The
+   sweep has no limiter, so above -6 dBm the devices see more than 1.8 V. The
+   sweep curves document gives the figures.
+
 5.2 VREF against temperature
 ----------------------------
 
 .. figure:: vref_temperature.png
+
+   VREF against temperature at the three corners, schematic (solid) and the
+   model of section 6 (dashed), each at its corner's process and supply.
+   Written by ``model/plot_vref.py`` from the model bench of the run named in
+   section 4.
 
 5.3 Start-up from zero at typical
 ---------------------------------
 
 .. figure:: startup_tt.png
 
+   VDD, VREF, READY and POR_N from zero at -10 dBm and tt, the schematic
+   blocks with the extracted multiplier core and core_load's kit cells.
+   Written by ``model/plot_startup.py`` from the start-up bench of the run
+   named in section 4. The release comes after the 4 us of release_time
+   (section 7).
+
 5.4 Limiter current against VDD
 -------------------------------
 
 .. figure:: limiter_current.png
+
+   The limiter's shunt current against VDD at the three corners (schematic,
+   DC sweep), with the clamp level that the clamp bench gives at 0 dBm marked
+   on each curve. Written by ``model/plot_curves.py`` from the same
+   ``make curves`` run as the efficiency curve.
 
 5.5 Drawn multiplier core
 -------------------------
@@ -177,3 +202,34 @@ the largest share (model estimate, same run).
 
 7 Open items
 ============
+
+The rows below are not met yet and stand in the project's pending list, with
+their figures from the run named in section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - State
+   * - release_time, ready_time
+     - The reset releases after the 4 us limit (and READY rises after 3.2 us) at every corner, because the reference starts near 1.25 V of VDD and READY then waits for its timer.
+   * - ref_settle, vref_quiet
+     - VREF settles late on the 1 us ramp, and at ss_cold it is still more than 6 mV from its operating point after 8 us in the start-up run.
+   * - logic_edges
+     - With the late release at ss_cold, ACT makes fewer than 8 edges from 8 to 12 us.
+   * - vref_high, vref_low
+     - A few mismatch samples at 1.8 V give no value, because VREF still moves after 40 us, so the rows are not judged. The samples that settle are inside 570 to 630 mV.
+   * - shunt_high at the crossing corners
+     - The limiter sinks 1.41 uA at ss_cold with low resistors and capacitors, against 25 uA (crossing corners document).
+
+The limits of the checks themselves are stated below.
+
+- The stock flow times core_load with one parasitic extraction corner for
+  both timing corners, and its slow library is the kit's ss at 1.28 V and
+  -40 C, the lowest supply that the kit's libraries offer, so 1.2 to 1.28 V
+  is not covered by a library.
+- res_xhigh_po has no temperature coefficient and no body noise in ngspice,
+  so VREF against temperature and VREF noise leave both out. Section 6 gives
+  the model's estimate of each.
+- The efficiency sweep has no limiter, so its points above -6 dBm stress the
+  devices beyond 1.8 V. The whole circuit's clamp row covers high field.
