@@ -84,6 +84,381 @@ The figures of section 4 hold under the conditions below.
 
 .. characteristics begin: written by model/datasheet.py
 
+The table below was written by model/datasheet.py from the CI run (.ci/run) on a clean clone of commit f62df1c on 2026-12-23, 06:12 to 06:41 UTC, whose verdict was SIGNOFF OPEN. Each row is judged at tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors) unless it shows one corner. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given, and a dash means no value. The source column says whether a figure comes from the model, the schematic, the extracted layout, the RTL or the routed layout. A pending row is not met yet and is listed in section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - State
+   * - efficiency
+     - Conversion efficiency, 900 MHz, -13 dBm available, 240 kOhm load, extracted multiplier
+     - at least 15
+     - %
+     - 30.32
+     - 32.22
+     - 26.76
+     - extracted
+     - pass
+   * - efficiency_stretch
+     - Conversion efficiency at -13 dBm, typical, extracted
+     - at least 30
+     - %
+     - 30.32
+     - -
+     - -
+     - extracted
+     - stretch
+   * - clamp
+     - Highest VDD at 0 dBm available with no load
+     - at most 1.9
+     - V
+     - 1.698
+     - 1.77
+     - 1.598
+     - schematic
+     - pass
+   * - limiter_phase_margin
+     - Phase margin of the limiter loop over its shunt current range
+     - at least 45
+     - deg
+     - 48.77
+     - 47.54
+     - 52.24
+     - schematic
+     - pass
+   * - function_typical
+     - VDD at the end of the start-up run, -10 dBm, logic running, typical
+     - 1.2 to 1.8
+     - V
+     - 1.651
+     - -
+     - -
+     - schematic
+     - pass
+   * - function
+     - VDD at the end of the start-up run, -10 dBm, logic running
+     - 1.2 to 1.8
+     - V
+     - 1.651
+     - 1.737
+     - 1.53
+     - schematic
+     - pass
+   * - releases
+     - Reset releases from zero at -10 dBm
+     - 1
+     -  
+     - 1
+     - 1
+     - 1
+     - schematic
+     - pass
+   * - release_time
+     - Reset release time from zero at -10 dBm
+     - at most 4
+     - us
+     - 5.502
+     - 7.05
+     - 4.62
+     - schematic
+     - pending
+   * - vref_quiet
+     - VREF departure from its operating point from 8 us on, logic switching
+     - at most 6
+     - mV
+     - 1.786
+     - 8.077
+     - 4.638
+     - schematic
+     - pending
+   * - vref_high
+     - Highest VREF over 0 to 70 C, mean plus 3 sigma, untrimmed
+     - at most 0.63
+     - V
+     - -
+     - -
+     - -
+     - no value
+     - pending
+   * - vref_low
+     - Lowest VREF over 0 to 70 C, mean minus 3 sigma, untrimmed
+     - at least 0.57
+     - V
+     - -
+     - -
+     - -
+     - no value
+     - pending
+   * - psrr_dc
+     - Reference PSRR at DC
+     - at least 40
+     - dB
+     - 73.91
+     - 59.47
+     - 65.6
+     - schematic
+     - pass
+   * - psrr_dc_stretch
+     - Reference PSRR at DC, typical
+     - at least 50
+     - dB
+     - 73.91
+     - -
+     - -
+     - schematic
+     - stretch
+   * - psrr_1mhz
+     - Reference PSRR at 1 MHz
+     - at least 20
+     - dB
+     - 29.44
+     - 27.87
+     - 29.2
+     - schematic
+     - pass
+   * - noise
+     - VREF output noise, 10 Hz to 10 MHz, from .noise
+     - printed only
+     - uV
+     - 532.3
+     - 491.2
+     - 582.8
+     - schematic
+     - stretch
+   * - phase_margin
+     - Phase margin of the bandgap loop
+     - at least 45
+     - deg
+     - 57.74
+     - 52.6
+     - 66.92
+     - schematic
+     - pass
+   * - ref_startup
+     - VREF after a supply ramp from zero in 1 us and in 100 us
+     - 0.57 to 0.63
+     - V
+     - 0.6011
+     - 0.6018
+     - 0.5975 to 0.5978
+     - schematic
+     - pass
+   * - model_agreement
+     - Largest model-to-transistor VREF difference over 0 to 70 C
+     - at most 5
+     - mV
+     - 0.04772
+     - 0.04963
+     - 0.07291
+     - model against schematic
+     - pass
+   * - por_release
+     - VDD at reset release, rising supply
+     - 0.99 to 1.17
+     - V
+     - 1.079
+     - 1.077
+     - 1.079
+     - schematic
+     - pass
+   * - por_hysteresis
+     - Reset hysteresis referred to VDD
+     - at least 50
+     - mV
+     - 70.61
+     - 70.4
+     - 67.19
+     - schematic
+     - pass
+   * - iq
+     - Quiescent current of reference, limiter and reset, 1.5 V, 27 C
+     - at most 1.2
+     - uA
+     - 1.066
+     - -
+     - -
+     - schematic
+     - pass
+   * - logic_mismatches
+     - Self-checking bench, RTL against its model
+     - at most 0
+     -  
+     - 0
+     - -
+     - -
+     - RTL and gates in Icarus
+     - pass
+   * - logic_unknowns
+     - Unknown outputs during and after reset in Icarus
+     - at most 0
+     -  
+     - 0
+     - -
+     - -
+     - RTL and gates in Icarus
+     - pass
+   * - route_violations
+     - Routing and DRC violations after the stock flow
+     - at most 0
+     -  
+     - 0
+     - -
+     - -
+     - routed layout
+     - pass
+   * - slack_slow
+     - Worst setup or hold slack, slow corner, 5% derate
+     - at least 0
+     - ns
+     - 2.326
+     - -
+     - -
+     - routed layout
+     - pass
+   * - slack_fast
+     - Worst setup or hold slack, fast corner, 5% derate
+     - at least 0
+     - ns
+     - 0.1645
+     - -
+     - -
+     - routed layout
+     - pass
+   * - release_vdd
+     - VDD at the first reset release from zero at -10 dBm
+     - at least 0.99
+     - V
+     - 1.637
+     - 1.722
+     - 1.514
+     - schematic
+     - pass
+   * - release_vref
+     - VREF at the first reset release from zero at -10 dBm
+     - 0.57 to 0.63
+     - V
+     - 0.5742
+     - 0.5733
+     - 0.5924
+     - schematic
+     - pass
+   * - ready_time
+     - READY rising from zero at -10 dBm
+     - at most 3.2
+     - us
+     - 5.497
+     - 7.043
+     - 4.615
+     - schematic
+     - pending
+   * - logic_edges
+     - Full-swing edges at the end of the last inverter chain, 8 to 12 us
+     - 8
+     -  
+     - 8
+     - 6
+     - 8
+     - schematic
+     - pending
+   * - por_releases
+     - Releases over a supply swept up, down to zero and up again
+     - 2
+     -  
+     - 2
+     - 2
+     - 2
+     - schematic
+     - pass
+   * - shunt_high
+     - Limiter current at 1.75 V
+     - at least 25
+     - uA
+     - 207.8
+     - 36.87
+     - 253.3
+     - schematic
+     - pass
+   * - shunt_leak
+     - Limiter current at 1.3 V
+     - at most 1
+     - uA
+     - 0.01068
+     - 0.007246
+     - 0.03855
+     - schematic
+     - pass
+   * - shunt_idle
+     - Limiter current at 1.5 V, typical
+     - at most 0.1
+     - uA
+     - 0.07445
+     - -
+     - -
+     - schematic
+     - pass
+   * - shunt_ramp
+     - Largest shunt current below 1.3 V on a 0 to 1.5 V supply ramp of 1 us
+     - at most 1
+     - uA
+     - 3.875e-06
+     - 2.011e-07
+     - 0.0001999
+     - schematic
+     - pass
+   * - ramp_release_vdd
+     - VDD at reset release on supply ramps
+     - at least 0.99
+     - V
+     - 1.083 to 1.5
+     - 1.082 to 1.2
+     - 1.082 to 1.799
+     - schematic
+     - pass
+   * - ramp_releases
+     - Reset releases on supply ramps
+     - 1
+     -  
+     - 1
+     - 1
+     - 1
+     - schematic
+     - pass
+   * - vref_at_floor
+     - VREF when VDD first passes 0.99 V on the slow supply sweep
+     - 0.57 to 0.63
+     - V
+     - 0.6013
+     - 0.603
+     - 0.5969
+     - schematic
+     - pass
+   * - ref_settle
+     - Last time VREF is more than 6 mV from its final value, 1 us supply ramp
+     - at most 4
+     - us
+     - 5.577
+     - 8.686
+     - 8.31
+     - schematic
+     - pending
+   * - ramp_vref_at_release
+     - VREF at reset release on supply ramps
+     - 0.57 to 0.63
+     - V
+     - 0.5797 to 0.6024
+     - 0.572 to 0.6032
+     - 0.5936 to 0.6115
+     - schematic
+     - pass
+
 .. characteristics end
 
 5 Typical curves
@@ -203,8 +578,8 @@ the largest share (model estimate, same run).
 7 Open items
 ============
 
-The rows below are not met yet and stand in the project's pending list, with
-their figures from the run named in section 4.
+The rows below are not met yet and stand in the project's pending list. Their
+figures are in the table of section 4.
 
 .. list-table::
    :header-rows: 1

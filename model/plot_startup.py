@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -33,7 +34,7 @@ def main(argv):
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)
     if len(argv) == 4:
-        axis.set_title(argv[3], fontsize=8)
+        axis.set_title(textwrap.fill(argv[3], 100), fontsize=8)
     figure.tight_layout()
     Path(argv[2]).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(argv[2])

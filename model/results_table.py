@@ -16,7 +16,7 @@ END     = "<!-- results end -->"
 SOURCES = {"schematic": "schematic", "configured": "extracted"}
 
 # benches whose figures come from elsewhere than a netlist simulation
-BENCH_SOURCES = {"model": "model against schematic", "logic": "RTL in Icarus", "flow": "routed layout"}
+BENCH_SOURCES = {"model": "model against schematic", "logic": "RTL and gates in Icarus", "flow": "routed layout"}
 
 
 # ----------------------------------------------------------------------------
@@ -78,10 +78,12 @@ def bench_seconds(run_dir):
     seconds = {}
     for bench in sorted(p for p in (Path(run_dir) / "spec").iterdir() if p.is_dir()):
         longest = 0.0
-        for start in bench.rglob("run.log.cmd"):
-            ends = [start.parent / name for name in ("run.log", "post.log") if (start.parent / name).exists()]
-            if ends:
-                longest = max(longest, max(e.stat().st_mtime for e in ends) - start.stat().st_mtime)
+        # decks leave run.log.cmd, command benches command.log.cmd
+        for pattern, names in (("run.log.cmd", ("run.log", "post.log")), ("command.log.cmd", ("command.log",))):
+            for start in bench.rglob(pattern):
+                ends = [start.parent / name for name in names if (start.parent / name).exists()]
+                if ends:
+                    longest = max(longest, max(e.stat().st_mtime for e in ends) - start.stat().st_mtime)
         seconds[bench.name] = longest
     return seconds
 

@@ -73,3 +73,22 @@ def test_readme_without_markers_fails(tmp_path):
     with pytest.raises(ValueError):
         results_table.main(["results_table.py", str(CASE), "the test run",
                             str(CASE / "config.toml"), str(readme)])
+
+
+def test_bench_times_of_decks_and_commands(tmp_path):
+    import os
+
+    def stamp(path, seconds):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+        os.utime(path, (seconds, seconds))
+
+    stamp(tmp_path / "spec" / "deck" / "tt" / "run.log.cmd", 1000)
+    stamp(tmp_path / "spec" / "deck" / "tt" / "run.log", 1030)
+    stamp(tmp_path / "spec" / "deck" / "tt" / "post.log", 1040)
+    stamp(tmp_path / "spec" / "deck" / "ff_hot" / "run.log.cmd", 1000)
+    stamp(tmp_path / "spec" / "deck" / "ff_hot" / "run.log", 1010)
+    stamp(tmp_path / "spec" / "command" / "tt" / "command.log.cmd", 2000)
+    stamp(tmp_path / "spec" / "command" / "tt" / "command.log", 2090)
+    seconds = results_table.bench_seconds(tmp_path)
+    assert seconds == {"command": 90.0, "deck": 40.0}

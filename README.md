@@ -29,7 +29,7 @@ synchroniser, a kit clock gate and 32 kit inverters clocked at 1 MHz.
 
 <!-- results begin: written by model/results_table.py -->
 
-The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit 1950a30 on 2026-12-23, 02:56 to 03:17 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
+The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit f62df1c on 2026-12-23, 06:12 to 06:41 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -50,15 +50,15 @@ The table below was written by model/results_table.py from the CI run (.ci/run) 
 | noise | printed only | uV | 532.3 | 491.2 | 582.8 | schematic | stretch |
 | phase_margin | at least 45 | deg | 57.74 | 52.6 | 66.92 | schematic | pass |
 | ref_startup | 0.57 to 0.63 | V | 0.6011 | 0.6018 | 0.5975 to 0.5978 | schematic | pass |
-| model_agreement | at most 5 | mV | - | - | - | no value | pending |
+| model_agreement | at most 5 | mV | 0.04772 | 0.04963 | 0.07291 | model against schematic | pass |
 | por_release | 0.99 to 1.17 | V | 1.079 | 1.077 | 1.079 | schematic | pass |
 | por_hysteresis | at least 50 | mV | 70.61 | 70.4 | 67.19 | schematic | pass |
 | iq | at most 1.2 | uA | 1.066 | - | - | schematic | pass |
-| logic_mismatches | at most 0 |  | - | - | - | no value | pending |
-| logic_unknowns | at most 0 |  | - | - | - | no value | pending |
-| route_violations | at most 0 |  | - | - | - | no value | pending |
-| slack_slow | at least 0 | ns | - | - | - | no value | pending |
-| slack_fast | at least 0 | ns | - | - | - | no value | pending |
+| logic_mismatches | at most 0 |  | 0 | - | - | RTL and gates in Icarus | pass |
+| logic_unknowns | at most 0 |  | 0 | - | - | RTL and gates in Icarus | pass |
+| route_violations | at most 0 |  | 0 | - | - | routed layout | pass |
+| slack_slow | at least 0 | ns | 2.326 | - | - | routed layout | pass |
+| slack_fast | at least 0 | ns | 0.1645 | - | - | routed layout | pass |
 | release_vdd | at least 0.99 | V | 1.637 | 1.722 | 1.514 | schematic | pass |
 | release_vref | 0.57 to 0.63 | V | 0.5742 | 0.5733 | 0.5924 | schematic | pass |
 | ready_time | at most 3.2 | us | 5.497 | 7.043 | 4.615 | schematic | pending |
@@ -74,20 +74,23 @@ The table below was written by model/results_table.py from the CI run (.ci/run) 
 | ref_settle | at most 4 | us | 5.577 | 8.686 | 8.31 | schematic | pending |
 | ramp_vref_at_release | 0.57 to 0.63 | V | 0.5797 to 0.6024 | 0.572 to 0.6032 | 0.5936 to 0.6115 | schematic | pass |
 
-Each bench's longest single run in that sign-off run, at one ngspice thread, is given below in minutes.
+Each bench's longest single run in that sign-off run, at one ngspice thread, is given below.
 
-| Bench | Minutes |
+| Bench | Longest run |
 |---|---|
-| clamp | 3.4 |
-| harvest | 1.9 |
-| iq | 0.5 |
-| limiter_loop | 0.0 |
-| loop | 0.0 |
-| por | 0.2 |
-| ref_startup | 0.5 |
-| reference | 0.0 |
-| startup | 18.7 |
-| vref | 0.6 |
+| clamp | 4.1 min |
+| flow | 1.1 min |
+| harvest | 2.3 min |
+| iq | 30 s |
+| limiter_loop | 3 s |
+| logic | 2 s |
+| loop | 2 s |
+| model | 1.3 min |
+| por | 23 s |
+| ref_startup | 50 s |
+| reference | 1 s |
+| startup | 25.7 min |
+| vref | 42 s |
 
 <!-- results end -->
 
