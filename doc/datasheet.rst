@@ -3,9 +3,9 @@
 .. nerith supply and reference IP datasheet
 .. ----------------------------------------------------------------------------
 
-==================================================
+===================================================
 nerith: RF-to-DC supply and 0.6 V reference, SKY130
-==================================================
+===================================================
 
 1 Description
 =============
