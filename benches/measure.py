@@ -96,3 +96,71 @@ def full_swing_edges(time, vdd, signal, start, stop):
     if len(states) == 0:
         return 0
     return int(np.count_nonzero(np.diff(states)))
+
+
+# ----------------------------------------------------------------------------
+# Supply current
+# ----------------------------------------------------------------------------
+
+def peak_average(time, current, window):
+    """Largest average of a waveform over any interval of length window."""
+    if window <= 0 or time[-1] - time[0] < window:
+        raise ValueError(f"the record of {time[-1] - time[0]:.3g} s is shorter than the {window:.3g} s window")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    starts = np.concatenate((time[time <= time[-1] - window], time[time >= time[0] + window] - window))
+    averages = (np.interp(starts + window, time, charge) - np.interp(starts, time, charge)) / window
+    return averages.max()
+
+
+# ----------------------------------------------------------------------------
+# Supply dips
+# ----------------------------------------------------------------------------
+
+DIP_DROP_V = 0.05
+
+
+def dip_start(vdd, drop=DIP_DROP_V):
+    """First sample at which VDD lies drop below the highest level it has reached."""
+    peak = np.maximum.accumulate(vdd)
+    fallen = np.flatnonzero(vdd < peak - drop)
+    if len(fallen) == 0:
+        raise ValueError(f"VDD never falls by {drop} V from its peak")
+    return fallen[0]
+
+
+def releases_after(time, vdd, vref, por_n, start):
+    """Releases from sample start on, with time, VDD and VREF at the first."""
+    indices = release_indices(vdd, por_n)
+    indices = indices[indices >= start]
+    if len(indices) == 0:
+        return {"releases": 0}
+    first = indices[0]
+    return {"releases": len(indices),
+            "release_us": time[first] * 1e6,
+            "release_vdd_v": vdd[first],
+            "vref_at_release_v": vref[first]}
+
+
+def fall_index(vdd, signal, start):
+    """Last sample above VDD/2 before a logic signal first falls through it, from sample start on."""
+    margin = signal - vdd / 2
+    falling = np.flatnonzero((margin[start:-1] > 0) & (margin[start + 1:] <= 0)) + start
+    if len(falling) == 0:
+        raise ValueError("the signal never falls through VDD/2")
+    return falling[0]
+
+
+def fall_supply(vdd, signal, start):
+    """VDD where a logic signal first falls through VDD/2 from sample start on, interpolated."""
+    margin = signal - vdd / 2
+    index = fall_index(vdd, signal, start)
+    share = margin[index] / (margin[index] - margin[index + 1])
+    return vdd[index] + share * (vdd[index + 1] - vdd[index])
+
+
+def lowest_high_supply(vdd, signal, start):
+    """Lowest armed VDD at which a logic signal is above VDD/2, from sample start on."""
+    high = (np.arange(len(vdd)) >= start) & (vdd > ARMED_VDD_V) & (signal > vdd / 2)
+    if not np.any(high):
+        raise ValueError("the signal is never high while VDD is armed")
+    return vdd[high].min()

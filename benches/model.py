@@ -119,18 +119,23 @@ def devices_deck(header, netlist, supply):
 
 
 def source_deck(header, netlist, supply):
-    lines = [preamble("model sources: matched source against gate and drain over temperature", header, netlist),
+    """A source drawn as sources a and b, and one drawn as the ref source, on one gate."""
+    lines = [preamble("model sources: matched sources against gate and drain over temperature", header, netlist),
              f"vsupply vdd 0 dc {supply:g}",
              "vgate gate 0 dc 1",
              "vdrain drain 0 dc 0.6",
+             "vsense_a drain_a drain dc 0",
+             "vsense_ref drain_ref drain dc 0",
              resistor("xdegen", "vdd", "degen", "vdd", ref.SOURCE_DEGEN),
-             mos("xsource", "drain", "gate", "degen", "vdd", ref.SOURCE),
+             mos("xsource", "drain_a", "gate", "degen", "vdd", ref.SOURCE),
+             resistor("xdegen_ref", "vdd", "degen_ref", "vdd", ref.SOURCE_DEGEN),
+             mos("xsource_ref", "drain_ref", "gate", "degen_ref", "vdd", ref.SOURCE_REF),
              ".control"]
     steps = []
     for index, drain in enumerate(SOURCE_DRAINS):
         steps += [f"alter vdrain dc={drain:g}",
                   f"dc vgate {sweep_text(*gate_sweep(supply))}",
-                  f"wrdata source_{{tag}}_{index}.dat i(vdrain)"]
+                  f"wrdata source_{{tag}}_{index}.dat i(vsense_a) i(vsense_ref)"]
     lines += temperature_loop(steps)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -148,19 +153,16 @@ def ota_lines(suffix, in_a, in_b, output):
 
 
 def ota_deck(header, netlist, supply, load):
-    """The OTA alone, or loaded by the released start-up devices on its output."""
+    """The OTA alone, or loaded by the released clamp switches on its output."""
     lines = [preamble(f"model OTA, {load}: output against input difference and common mode", header, netlist),
              f"vsupply vdd 0 dc {supply:g}",
              "vcm in_b 0 dc 0.6",
              "vdiff in_a in_b dc 0"]
     lines += ota_lines("", "in_a", "in_b", "out")
     if load == "loaded":
-        lines += ["vkick kick 0 dc 0",
-                  mos("xstart", "out", "kick", "start_s", "0", ref.START),
-                  resistor("xstart_res", "start_s", "0", "0", ref.START_RES),
-                  mos("xclamp", "clamp", "clamp", "vdd", "vdd", ref.CLAMP),
-                  mos("xclamp_p", "out", "vdd", "clamp", "vdd", ref.CLAMP_P),
-                  mos("xclamp_n", "out", "kick", "clamp", "0", ref.CLAMP_N)]
+        # released switches, clamp node held at VDD by xclamp_top
+        lines += [mos("xclamp_p", "out", "vdd", "vdd", "vdd", ref.CLAMP_P),
+                  mos("xclamp_n", "out", "0", "vdd", "0", ref.CLAMP_N)]
     lines += [".control"]
     lines += temperature_loop([f"dc vdiff {sweep_text(*DIFF_SWEEP)} vcm {sweep_text(*CM_SWEEP)}",
                                f"wrdata ota_{load}_{{tag}}.dat v(out)"])
@@ -187,15 +189,17 @@ def hints(supply):
 .nodeset v(xpor.upper1)={supply:.4g} v(xpor.upper2)={supply * 37 / 42:.4g} v(xpor.upper3)={supply * 32 / 42:.4g}
 .nodeset v(xpor.upper4)={supply * 27 / 42:.4g} v(xpor.lower1)={supply * 20 / 42:.4g} v(xpor.lower2)={supply * 15 / 42:.4g}
 .nodeset v(xpor.lower3)={supply * 10 / 42:.4g} v(xpor.lower4)={supply * 5 / 42:.4g}
+* The start-up as released. Its kick latch also solves half-way and latched
+* on (READY low, 2.7 uA at ss_cold), where gmin stepping often landed.
+.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={supply:.4g} v(xbandgap.weak)=0 v(xbandgap.pull_g)=0
+.nodeset v(xbandgap.arrive)=0 v(xbandgap.arrive_b)={supply:.4g} v(xbandgap.clamp)={supply:.4g}
+.nodeset v(xbandgap.timer)={supply:.4g} v(xbandgap.supply_ok)={supply:.4g} v(xbandgap.supply_low)=0 v(ready)={supply:.4g}
 """
 
 
 def bandgap_deck(header, netlist, supply):
     """Operating point of the loaded bandgap, swept over temperature up and down in 1 C steps.
 
-    The operating point is taken rather than the end of a start-up
-    transient, because the released clamp node charges by leakage alone and
-    at ff_hot and 70 C still moves VREF by about 0.8 mV from 16 to 50 us.
     Each sweep starts a point from the last one, yet a point can still land
     on a false operating point with the supply current reversed, so both
     directions are run."""
@@ -204,6 +208,11 @@ def bandgap_deck(header, netlist, supply):
              "rsupply supply vdd 10",
              BANDGAP_LOADED,
              hints(supply),
+             "* At the default tolerances VREF scattered by up to 0.13 mV from one",
+             "* temperature to the next (tt), more than the model's error. The tight",
+             "* tolerances need more iterations than the default limits, and a point",
+             "* that runs out falls back on gmin stepping, which finds false points.",
+             ".option reltol=1e-6 vntol=1e-10 abstol=1e-15 itl1=1000 itl2=1000",
              ".control",
              f"dc temp {SWEEP_CELSIUS[0]:g} {SWEEP_CELSIUS[-1]:g} 1",
              "wrdata bandgap_up.dat v(vref) i(vsupply) v(ready) v(vdd)",
@@ -470,15 +479,7 @@ class Tables:
                 raise ValueError(f"{name} at {celsius:g} C is not positive")
 
         self.gate = sweep(*gate_sweep(supply))
-        self.source = []
-        for index in range(len(SOURCE_DRAINS)):
-            scale, current = read_columns(run_dir / f"source_{tag(celsius)}_{index}.dat", 1, len(self.gate))
-            if not np.allclose(scale, self.gate):
-                raise ValueError(f"source_{tag(celsius)}_{index}.dat has the wrong gate sweep")
-            self.source.append(current[:, 0])
-        self.source = np.array(self.source)
-        if np.any(self.source <= 0):
-            raise ValueError(f"source current at {celsius:g} C is not positive")
+        self.source, self.source_ref = read_sources(run_dir, celsius, self.gate)
 
         self.diff = sweep(*DIFF_SWEEP)
         self.cm = sweep(*CM_SWEEP)
@@ -490,8 +491,10 @@ class Tables:
                 raise ValueError(f"{name} has the wrong input sweep")
             self.ota[load] = out[:, 0].reshape(len(self.cm), len(self.diff))
 
-    def source_current(self, v_gate, v_drain):
-        at_gate = [np.interp(v_gate, self.gate, curve) for curve in self.source]
+    def source_current(self, v_gate, v_drain, drawing="a"):
+        """Current of a source drawn as source a (and b) or as the ref source."""
+        table = {"a": self.source, "ref": self.source_ref}[drawing]
+        at_gate = [np.interp(v_gate, self.gate, curve) for curve in table]
         return np.interp(v_drain, SOURCE_DRAINS, at_gate)
 
     def gate_for(self, current, v_drain):
@@ -514,6 +517,21 @@ class Tables:
             gains.append(-np.interp(offset, self.diff, np.gradient(curve, self.diff)))
         return ((1 - share) * offsets[0] + share * offsets[1],
                 (1 - share) * gains[0] + share * gains[1])
+
+
+def read_sources(run_dir, celsius, gate):
+    """[drain, gate] current tables of the two source drawings at one temperature."""
+    tables = []
+    for index in range(len(SOURCE_DRAINS)):
+        name = f"source_{tag(celsius)}_{index}.dat"
+        scale, currents = read_columns(run_dir / name, 2, len(gate))
+        if not np.allclose(scale, gate):
+            raise ValueError(f"{name} has the wrong gate sweep")
+        tables.append(currents.T)
+    source, source_ref = np.transpose(np.array(tables), (1, 0, 2))
+    if np.any(source <= 0) or np.any(source_ref <= 0):
+        raise ValueError(f"source current at {celsius:g} C is not positive")
+    return source, source_ref
 
 
 def crossing(x, y, level):
@@ -544,7 +562,7 @@ def model_point(tables, passes=3):
         v_gate = tables.gate_for(current, v_a)
         i_a = tables.source_current(v_gate, v_a)
         source_b = tables.source_current(v_gate, v_a - offset) / i_a - 1
-        source_ref = tables.source_current(v_gate, vref) / i_a - 1
+        source_ref = tables.source_current(v_gate, vref, "ref") / i_a - 1
         bare, gain = tables.ota_offset(v_a - offset, v_gate, "bare")
         offset, _ = tables.ota_offset(v_a - offset, v_gate, "loaded")
         terms = ref.vref_terms(gains, bare, offset - bare, source_b, source_ref, tables.i_reset)

@@ -18,9 +18,11 @@ rsupply supply vdd 10
 xbandgap vdd vref ibias ready 0 bandgap
 xpor     vdd vref ibias ready por_n 0 por
 
-* synchroniser input of the logic
-xload_n  sync por_n 0   0   sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88  ps=1.88
-xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+* synchroniser input of the logic, on its own supply sense so that the
+* current figure holds the bandgap and reset alone
+vload_sense vdd vdd_load dc 0
+xload_n  sync por_n 0        0        sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=0.189  pd=1.88  ps=1.88
+xload_p  sync por_n vdd_load vdd_load sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -30,9 +32,10 @@ xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   a
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(por_n) v(ready)
+save v(vdd) v(vref) v(por_n) v(ready) i(vsupply) i(vload_sense)
 run
-wrdata ref_startup.dat v(vdd) v(vref) v(por_n) v(ready)
+let ip_current = -i(vsupply) - i(vload_sense)
+wrdata ref_startup.dat v(vdd) v(vref) v(por_n) v(ready) ip_current
 
 let seconds = time
 let points = length(seconds)

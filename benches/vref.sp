@@ -44,6 +44,7 @@ let vref_at = vector(15)
 let supply_ua = vector(15)
 let drift_mv = vector(15)
 let ready_low = 0
+let ready_fell = 0
 let step = 0
 while step < 15
   let celsius = 5 * step
@@ -54,6 +55,7 @@ while step < 15
   meas tran supply_end avg i(vsupply) from=15u to=16u
   meas tran ready_end avg v(ready) from=15u to=16u
   meas tran vdd_end avg v(vdd) from=15u to=16u
+  meas tran ready_dip min v(ready) from=10u to=16u
 
   * slow samples run again for 40 us
   * At 1.8 V some samples at ss_cold and tt still moved by about 1 mV in
@@ -66,12 +68,18 @@ while step < 15
     meas tran supply_end avg i(vsupply) from=39u to=40u
     meas tran ready_end avg v(ready) from=39u to=40u
     meas tran vdd_end avg v(vdd) from=39u to=40u
+    meas tran ready_dip min v(ready) from=10u to=40u
   end
   let vref_at[step] = vref_end
   let drift_mv[step] = 1000 * abs(vref_end - vref_before)
   let supply_ua[step] = -1e6 * supply_end
   if ready_end < 0.9 * vdd_end
     let ready_low = 1
+  end
+
+  * A kick that fires again pulls READY low for about 2 us at a time.
+  if ready_dip < 0.9 * vdd_end
+    let ready_fell = 1
   end
   destroy all
   let step = step + 1
@@ -88,6 +96,10 @@ if vecmax(drift_mv) > 1
 end
 if ready_low > 0
   echo "error: READY low at the end of a run"
+  quit
+end
+if ready_fell > 0
+  echo "error: READY fell after 10 us, so the start-up fired again"
   quit
 end
 

@@ -342,6 +342,99 @@ says they are from the extracted core.
    at ss_cold. The start-up needs a gate drive that ends at the working
    level, not a clamp that misses it by a corner-dependent amount.
 
+3.19 VREF held back by its own node (hand decks, every corner)
+   With the source gates held at their working level by a stiff source from
+   0.3 us of a 1 us ramp, VREF was still 0.50 V (tt), 0.44 V (ss_cold) and
+   0.55 V (ff_hot) at 2 us, and a VREF started at zero with VDD steady took
+   4.9 us (tt), 5.5 us (ss_cold) and 4.0 us (ff_hot) to come within 1%. R2
+   (4.6 Mohm) charges its own end, the output source's drain, the reset's
+   input and, through 2 Mohm, the 0.1 pF filter capacitor, about a 1 us time
+   constant, so the 4 us settling row could not be met by any gate drive.
+   The Q2 array (about 0.25 pF) is a second slow node: with the source
+   current right from 0.5 us, emitter_b reached its working level only after
+   1.5 us. Fixed in part: the output source is two fingers around one drain
+   (half the drain junction) and the filter capacitor is 30 fF, which gives
+   2.1, 2.8 and 1.7 us to 1% in the same deck and a supply rejection at
+   1 MHz of 36.5, 30.0 and 45.2 dB. The Q2 array is precharged (3.24). The
+   source change moves VREF by -1.3 mV at tt, which the model follows.
+
+3.20 Kick fired again every 8 us (vref, tt, 1.8 V, mismatch sample 25, 0 C)
+   The sample ended at 0.5952 V drawing 1.66 uA in one run and at 0.6115 V
+   drawing 1.19 uA in another. The second run had been made without the
+   sign-off command's ngspice settings, which draws another mismatch sample,
+   so it was a different circuit. In the sign-off draw the two IBIAS-gated
+   pull-ups on weak carried 153 nA at 0 C and 1.8 V, not the 55 nA of their
+   comment, while the 1/1 um vcore sense, 10 mV above its mean threshold,
+   could sink 148 nA. Weak crept to the kick's trip point, the kick fired
+   for 0.12 us every 8.2 us, and each time READY fell, POR_N was asserted
+   for about 2 us and VREF overshot to 0.71 V. Fixed: four pull-ups in
+   series and a 4/1 um sense, the kick is a latch that a settled core cannot
+   set again, and the vref bench fails a run whose READY falls after 10 us.
+
+3.21 Start-up current above the harvested supply (ref_startup, every corner)
+   Besides the supply check of 3.17, the two inverters that the timer crosses
+   slowly conducted through. Fixed in part: the supply check's sense is
+   switched off while the kick resets it, every inverter on a
+   slow node has a 0.42/4 um pull-up, and every start-up current comes from
+   a bounded source named beside its devices. The largest supply current of
+   bandgap and reset, averaged over 0.2 us, is still above 2 uA on the 10 and
+   30 us ramps (row startup_current, figures in signoff/pending). In hand
+   runs the bandgap's share was 1.9 to 4.0 uA, most of it the gate pull and
+   the branch precharge while the kick is high, and the reset's share 1.0 to
+   3.6 uA, at its release. Not fixed.
+
+3.22 Clamp node left to leakage after the kick (vref, tt, 1.8 V)
+   The diode-connected clamp stayed on VDD with its node floating once its
+   switches opened, so the node crept for hundreds of microseconds. Fixed:
+   a switch holds the clamp node at VDD while the kick is low. A 2/1 um
+   low-threshold PMOS switch between the clamp node and the released gate
+   then leaked at 70 C and pulled VREF 3 to 4 mV low (0.5936 against
+   0.5979 V at ff_hot), so that half of the switch is 0.42/2 um. The NMOS
+   half, off with its gate at zero and both ends near VDD, stays 2/1 um,
+   because a 0.42/2 um NMOS could not pull the gate at ss_cold and the core
+   stopped at VREF 0.08 V.
+
+3.23 Two releases after a supply dip (supply_dip, ss_cold, 0.7 V floor)
+   At the floor the core stayed half on (VREF 0.47 V), so weak stayed low
+   and the timer was never cleared, and on the return READY rose with the
+   supply check alone. Fixed: a low supply check clears the timer, and the
+   reset releases once at every floor and corner, at 1.12 V or above. VREF
+   at that release is still 0.545 V at ss_cold and 0.632 V at ff_hot from
+   the 0.7 V floor, because the core left half on recovers more slowly than
+   the timer runs. Not fixed. Two attempts, both withdrawn:
+
+   a. Setting the kick latch on a low supply check, so that the return
+      starts from a fresh kick: the check rises above 0.99 V at ss_cold, so
+      VREF was 0.50 V when the slow sweep passed 0.99 V (row vref_at_floor),
+      and VREF at release after the dip was 0.539 to 0.548 V there.
+   b. A 0.42/20 um pull-up on weak while the supply check is low: at
+      ss_cold it held the kick on for good and POR_N was never released.
+
+3.24 Gate pull against the supply's slope (ref_startup 1 us ramp, every corner)
+   The gate and its clamp took their charge from a resistor pull whose
+   current followed VDD (V2 of the design review). The gate's charge from
+   VDD to its working level, with the OTA output opened, is 0.78 pC (tt),
+   0.97 pC (ss_cold) and 0.57 pC (ff_hot). The pull is now a Widlar sink
+   (1.0 to 2.2 uA from 1.0 to 1.8 V) into a weak-inversion clamp whose
+   switches carry no DC current, and the kick ends once a copy of the clamp
+   shows the gate has arrived and VREF is above the sense. In the kick state
+   held on, the core current still lands 17% low to 15% high of its working
+   value over the corners and 1.0 to 1.8 V, because n Vt ln 2 of clamp level
+   per doubling of the pull and the clamp's temperature slope differ from the
+   degenerated sources. settle_us is 5.69 us (tt), 8.74 us (ss_cold) and
+   4.83 us (ff_hot) against 4 us. Not fixed. Two attempts, in hand decks of
+   the bandgap and reset at the three corners:
+
+   a. R2 node precharged from Q1 while the kick is high, kick ended by the
+      clamp copy alone, 1 us and 10 us supply ramps: settle_us 3.4 to 3.7 us (tt), 4.4 to 4.9 us (ss_cold) and 2.9
+      to 4.2 us (ff_hot) on the 1 us ramp, but on the 10 us ramp the kick
+      ended near 1.0 V, where the clamp level is furthest off, and the reset
+      released with VREF at 0.637 V (tt) or 0.540 V (ss_cold), outside the
+      rows ramp_vref_at_release.
+   b. Clamp widths of 20 to 56 um and pulls of 0.3 to 2.5 uA, with the kick
+      held on: a width that centres tt at 1.5 V leaves ss_cold at 1.0 V 11
+      to 17% low and ff_hot at 1.8 V 15 to 34% high.
+
 4 Power-on reset
 ================
 

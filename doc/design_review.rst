@@ -270,3 +270,97 @@ README gives the figures of the run that judged each fix.
      - major
      - A delay timed by a copy of the OTA tail into a MOS capacitor.
      - startup ready_us (own row ready_time, at most 3.2 us)
+
+4 Review of the start-up as built
+=================================
+
+Once every part of the specification stood, the bandgap's start-up was read
+against its own whole-circuit and reference runs at the three corners (cases
+V1 to V5). A second reading worked two proposed gate drives by hand and
+checked its device values against the netlist and the waveforms (cases W1 to
+W5). The table gives each case, its severity, the fix and the figure that
+covers it. Design failures 3.19 to 3.24 give the figures of the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Bandgap and reset drew 1.5 to 15.5 uA while the kick was high, against
+       about 20 uA harvested at -10 dBm, because the supply check's PMOS,
+       fully on at zero core current, drove into the kick's reset NMOS.
+     - critical
+     - The supply check's sense is switched off during the kick, inverters
+       on slow nodes have weak pull-ups, and every start-up current comes
+       from a bounded source. Still above 2 uA at times (design failure
+       3.21).
+     - ref_startup supply_peak_ua (own row startup_current, at most 2 uA on
+       the 10 and 30 us ramps)
+   * - V2
+     - A resistor pulled the gate against the supply's slope, and the clamp
+       held it 85 mV beyond its working level until the kick ended.
+     - critical
+     - A Widlar pull sized on the gate's measured charge, a weak-inversion
+       clamp, and a kick that ends once the gate has arrived. The level still
+       spreads over the corners (3.24).
+     - ref_settle, ready_time, release_time, vref_quiet
+   * - V3
+     - The clamp node floated after the kick and crept for hundreds of
+       microseconds.
+     - major
+     - A switch holds it at VDD once the kick ends.
+     - iq, which fails a run whose current still moves by 1% from 200 to
+       300 us, and the vref bench's drift test
+   * - V4
+     - The same mismatch sample ended in two states. One was another sample
+       drawn without the sign-off command's settings, and in the other the
+       kick fired again every 8 us.
+     - major
+     - Weaker pull-ups, a stronger sense and a kick latch (3.20).
+     - vref_high and vref_low, and the vref bench's check that READY does
+       not fall after 10 us
+   * - V5
+     - On the return from a dip to 0.7 V, READY rose with the supply check
+       alone and the reset released twice, first against a VREF of 0.48 V.
+     - critical
+     - A low supply check clears the timer. One release at every floor and
+       corner, but VREF at that release is still outside its window at
+       ss_cold and ff_hot (3.23).
+     - supply_dip (own rows dip_releases, dip_release_vdd,
+       dip_vref_at_release and dip_por_low at floors of 0.3, 0.7 and 0.95 V)
+   * - W1
+     - A replica clamp has no end point: a fast pull drags the gate to
+       ground, a slow one takes about 7 us.
+     - critical
+     - Not taken. The clamp carries the pull while the gate is held, and the
+       gate is released once it has arrived.
+     - ref_settle
+   * - W2
+     - An adaptive-bias OTA cannot steer the gate from below balance, where
+       its inputs differ by at most Vt ln 8.
+     - critical
+     - Not taken. The start-up brings the gate near its working level.
+     - ref_settle
+   * - W3
+     - A READY that waits for a small OTA imbalance has no workable setting.
+     - major
+     - Not taken. The timer stays held at zero while the kick is high.
+     - ready_time, ramp_vref_at_release
+   * - W4
+     - VDD passes 1.0 V at 1.58 us at ss_cold, so a budget of 1.3 us fails
+       before the reference is involved.
+     - major
+     - The start-up budget takes VDD's times from the whole-circuit run.
+     - release_time
+   * - W5
+     - The gate holds about 1.9 pF, not 7 pF.
+     - major
+     - The gate's charge from VDD to its working level was measured with the
+       OTA output opened (0.78, 0.97 and 0.57 pC at tt, ss_cold and ff_hot),
+       and the pull is sized on it.
+     - design failure 3.24

@@ -20,19 +20,21 @@ that current into VREF. The model (``model/reference.py``) states it as
               + G_{os} (V_{os} + V_{leak}) + \Delta V_{src} - (R_2 + R_F) I_{reset}
 
 where :math:`\Delta V_{EB} = V_{EB}(I_E) - V_{EB}(I_E/8)` is taken at the
-emitter current :math:`I_E` that satisfies :math:`\Delta V_{EB}(I_E) = I_E R_0`,
-and :math:`V_{EB1} = V_{EB}(I_E)`. For an ideal pnp :math:`\Delta V_{EB}` is
-:math:`V_T \ln 8`. The first term is the CTAT part and the second the PTAT
-part. The remaining terms are the loop's departures from that ideal, each
-linearised at the core's own operating point:
+emitter current :math:`I_E` that satisfies :math:`\Delta V_{EB}(I_E) = I_E
+R_0`, and :math:`V_{EB1} = V_{EB}(I_E)`. For an ideal pnp :math:`\Delta
+V_{EB}` is :math:`V_T \ln 8`. The first term is the CTAT part and the second
+the PTAT part. The remaining terms are the loop's departures from that ideal,
+each linearised at the core's own operating point:
 
 - :math:`G_{os} V_{os}`, the OTA's systematic input offset (branch a above
   branch b) times the offset gain :math:`G_{os}`, about -6.7.
 - :math:`G_{os} V_{leak}`, the further offset that the released start-up
-  devices on the OTA output (the gate pull-down and the clamp switches) cause
-  by their leakage.
+  devices on the OTA output cause by their leakage. These are the two
+  switches of the transmission gate to the clamp node (xclamp_p and
+  xclamp_n), both off, with the clamp node held at VDD.
 - :math:`\Delta V_{src}`, the difference of the currents of sources b and ref
-  from source a at the same gate, set by their drain voltages.
+  from source a at the same gate. It is set by their drain voltages and by
+  the ref source's drawing, two fingers around one shared drain.
 - :math:`(R_2 + R_F) I_{reset}`, the current that the reset's comparator input
   draws from VREF through R2 and the output filter.
 
@@ -64,12 +66,15 @@ listed below.
        at the core's voltages; the reset input at VREF
      - VEB against emitter current, resistor values, reset current
    * - source
-     - one core source with its degeneration, gate swept at three drain
+     - one core source drawn as sources a and b and one drawn as the ref
+       source, each with its degeneration, on one gate swept at three drain
        voltages
-     - gate voltage at the branch current, current against drain voltage
+     - gate voltage at the branch current, current of each drawing against
+       drain voltage
    * - ota_bare, ota_loaded
-     - the OTA alone, and the OTA with the released start-up devices on its
-       output, swept in input difference and common mode
+     - the OTA alone, and the OTA with the released clamp switches on its
+       output (clamp node at VDD, PMOS gate at VDD, NMOS gate at 0), swept in
+       input difference and common mode
      - systematic offset and gain at the gate level, leakage offset
    * - mismatch
      - 40 fixed-seed samples of each matched device at the model's operating
@@ -85,21 +90,24 @@ listed below.
      - output noise by device, resistor thermal noise estimate
 
 The bandgap is compared at its operating point and not at the end of a
-start-up transient. After the kick the clamp node is charged by leakage
-alone, and at ff_hot and 70 C it still moved VREF by 0.78 mV between 16 us
-(0.59825 V, where the vref bench measures) and 50 us (0.59747 V), against an
-operating point of 0.59746 V. That transient was run once by hand on the
-ff_hot header of the model run, outside the bench.
+start-up transient. Once released, the clamp node is held at VDD by
+xclamp_top, and the switches that leak into the OTA output are modelled in
+that state.
 
-The sweep starts each point from the last, but it often falls back on gmin
-stepping, and a point can then land on a false operating point with the
-supply current reversed (VREF at 1.54 V at ff_hot and 1 C on the way up).
-Each temperature is therefore taken from a sweep whose point draws 0.2 to
-10 uA with READY high. The two sweeps must agree within 0.1 mV where both
-are valid, and a temperature that neither sweep solves voids the run. In the
-runs below that ff_hot point was the only one replaced, and the points agree
-within 2 uV with the fresh operating points that an earlier cut of the bench
-took at each temperature.
+The sweep starts each point from the last, but a point can still land on a
+false operating point. Some draw a reversed or far too large supply current
+(VREF at 1.04 V with 1.1 mA drawn at ss_cold and 2 C on the way down). The
+kick latch also has two false solutions, half-way between its states and fully
+set, both with READY low. Each temperature is therefore taken from a sweep
+whose point draws 0.2 to 10 uA with READY high. The two sweeps must agree
+within 0.1 mV where both are valid, and a temperature that neither sweep
+solves voids the run. The sweeps start from the start-up nodes as released.
+They run at a relative tolerance of 1e-6 with up to 1000 iterations a point,
+because at ngspice's defaults VREF scattered by up to 0.13 mV from one degree
+to the next at tt, and a point that ran out of iterations fell back on gmin
+stepping, which often found the latch's false states. In the runs below three
+points were replaced (tt at 0 C up, ss_cold at 8 C up and 2 C down), and where
+both sweeps are valid they agree within 2 nV.
 
 Note that res_xhigh_po keeps its value over temperature in ngspice, because
 its body is a voltage-dependent expression that drops the kit's coefficient.
@@ -112,9 +120,9 @@ coefficient would change.
 
 Every figure in this section comes from the run
 ``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot``
-(folder ``build/signoff/nerith.sim.model``) at commit c0daa75. The model
-agrees with the schematic within 0.08 mV at every corner, against the
-specification's 5 mV (row model_agreement).
+(folder ``build/signoff/nerith.sim.model``) on the working tree of this
+change. The model agrees with the schematic within 0.06 mV at every corner,
+against the specification's 5 mV (row model_agreement).
 
 .. list-table::
    :header-rows: 1
@@ -125,34 +133,37 @@ specification's 5 mV (row model_agreement).
      - ss_cold (0 C)
      - ff_hot (70 C)
    * - agreement_mv, largest over 0 to 70 C
-     - 0.048
-     - 0.050
-     - 0.073
+     - 0.035
+     - 0.052
+     - 0.047
    * - VREF at the corner, schematic (mV)
-     - 601.11
-     - 601.76
-     - 597.46
+     - 599.83
+     - 600.16
+     - 597.88
    * - VREF at the corner, model (mV)
-     - 601.09
-     - 601.77
-     - 597.40
+     - 599.83
+     - 600.20
+     - 597.84
    * - VREF span over 0 to 70 C, schematic (mV)
+     - 1.58
+     - 2.11
      - 1.92
-     - 2.18
-     - 3.29
    * - VREF span over 0 to 70 C, model (mV)
+     - 1.59
+     - 2.15
      - 1.92
-     - 2.20
-     - 3.30
    * - Span with the kit's resistor coefficient, model estimate (mV)
-     - 0.70
+     - 0.81
      - 0.32
-     - 1.94
+     - 0.89
 
 .. figure:: vref_temperature.png
 
    VREF against temperature at the three corners, schematic (solid) and
-   model (dashed), drawn by ``model/plot_vref.py`` from the run above.
+   model (dashed), drawn by ``model/plot_vref.py`` from the run named in its
+   title. That run predates the two-finger ref source and the present
+   start-up, which lower VREF by about 1.3 mV at tt and flatten the ff_hot
+   curve (table above).
 
 The model's terms at each corner's own temperature are given below (model,
 same run). The VEB of Q1 at the core current falls by 2.08 mV/K at every
@@ -182,37 +193,40 @@ pnp's emitter current holds a recombination part at these currents.
      - 49.92 / 48.95
      - 62.37 / 61.49
    * - OTA offset term (mV)
-     - +0.96
-     - +2.02
-     - -1.38
+     - +0.98
+     - +2.04
+     - -1.37
    * - Start-up leakage term (mV)
-     - -0.01
      - 0.00
-     - -2.04
-   * - Source drain voltage term (mV)
-     - +0.05
-     - +0.66
-     - -0.59
+     - 0.00
+     - -0.65
+   * - Source term, drain voltage and drawing (mV)
+     - -1.23
+     - -0.93
+     - -1.54
    * - Reset loading term (mV)
      - 0.00
      - 0.00
      - 0.00
    * - OTA systematic offset (mV) and gain (dB)
-     - -0.14, 43.8
-     - -0.30, 43.5
-     - +0.21, 42.2
+     - -0.15, 43.8
+     - -0.31, 43.5
+     - +0.21, 42.3
    * - Offset gain, -dVREF/dVos
      - 6.67
      - 6.66
      - 6.68
    * - Emitter and branch current (nA)
-     - 63.0, 120.7
-     - 50.0, 105.1
-     - 84.6, 141.1
+     - 63.0, 120.4
+     - 50.0, 104.8
+     - 84.6, 141.2
 
-The reset's input gate draws no DC current in the kit's models, so its
-loading term is zero. The leakage term matters at ff_hot alone, where the
-gate pull-down and the clamp switches leak into the OTA output near 70 C.
+The source tables of the same run give the two-finger ref source 0.16 to
+0.27% less current than source a at the same gate and drain voltage, which
+accounts for most of the source term. The reset's input gate draws no DC
+current in the kit's models, so its loading term is zero. The leakage term
+matters at ff_hot alone, where the clamp switches leak into the OTA output
+near 70 C.
 
 4 Error budget before trim
 ==========================
@@ -242,8 +256,8 @@ fixed-seed samples a device, same run as section 3). They are given below.
      - 0.165, 0.385, 0.174
    * - Core source current (%)
      - 0.398
-     - 0.407
-     - 0.387
+     - 0.408
+     - 0.386
    * - OTA input offset (mV)
      - 0.93
      - 0.88
@@ -285,15 +299,15 @@ VREF error budget of the nerith architecture (section 3, Budgets).
      - 12
    * - Root sum of squares
      - 23.8
-     - 23.0
+     - 23.1
      - 26.1
      - 17
 
 The OTA offset is the largest term. Its input offset is 2.8 mV at 3 sigma
 against the 1.5 mV that the architecture assumed, and the source mismatch
 also exceeds its allowance, so the random total is 6 to 9 mV above its 17 mV.
-The systematic terms stay small. The corners move VREF from 597.4 to
-601.8 mV and the curvature spans at most 3.3 mV (section 3). The model runs
+The systematic terms stay small. The corners move VREF from 597.9 to
+600.2 mV and the curvature spans at most 2.2 mV (section 3). The model runs
 at each corner's own supply only, so the supply term is taken from the vref
 bench below.
 
@@ -302,10 +316,11 @@ on the schematic with 30 fixed-seed samples. The runs
 ``signoff sim -j 3 signoff/nerith.toml vref --corner tt --samples 30``
 (folder ``build/signoff/nerith.sim.vref``) and
 ``signoff sim -j 3 --out build/signoff/nerith.sim.vref_corners signoff/nerith.toml vref --corner ss_cold,ff_hot --samples 30``
-were made on the cells of commit ce8b790, which the model's commits leave
-unchanged. Three samples gave no value, because VREF still moved after 40 us
-(tt at 1.8 V sample 25, ss_cold at 1.8 V samples 22 and 25), so those
-supplies hold 29 and 28 samples. The table gives the spreads (schematic).
+were made on the cells of commit ce8b790, before the ref source was drawn
+with two fingers and the start-up was redrawn, and were not repeated on the
+working tree of this change. Three samples gave no value, because VREF still
+moved after 40 us (tt at 1.8 V sample 25, ss_cold at 1.8 V samples 22 and
+25), so those supplies hold 29 and 28 samples. The table gives the spreads (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -355,19 +370,20 @@ supplies hold 29 and 28 samples. The table gives the spreads (schematic).
      - 573.4
 
 The model's random totals are 7.9, 7.7 and 8.7 mV at 1 sigma (tt, ss_cold,
-ff_hot at their own supplies), against 6.8 to 8.1 mV measured. Against the
-specification's 570 to 630 mV, the low side is met by 2.8 to 5.6 mV and the
-high side by 7.0 to 9.5 mV. The mean moves by 0.1 to 1.1 mV from 1.2 to
-1.8 V, which is the supply term of the budget.
+ff_hot at their own supplies), against 6.8 to 8.1 mV measured. On those cells
+and against the specification's 570 to 630 mV, the low side is met by 2.8 to
+5.6 mV and the high side by 7.0 to 9.5 mV. The mean moves by 0.1 to 1.1 mV
+from 1.2 to 1.8 V, which is the supply term of the budget.
 
 5 Noise
 =======
 
 VREF noise is an estimate from ``.noise`` of the bandgap loaded by the
 reset, from 10 Hz to 10 MHz at each corner's operating point (schematic, same
-run as section 3). The total at tt is 532.3 uV rms, which equals the figure
-of the reference bench. The table gives the devices' shares, summed as
-powers in groups.
+run as section 3). The total at tt is 604.3 uV rms. At commit c0daa75 it
+was 532.3 uV, with a 7 x 7 um filter capacitor whose lower pole cut more of
+the band. The table gives the devices' shares, summed as powers in
+groups.
 
 .. list-table::
    :header-rows: 1
@@ -378,48 +394,48 @@ powers in groups.
      - ss_cold
      - ff_hot
    * - OTA input pair and tail
-     - 354.8
-     - 311.1
-     - 413.8
+     - 402.9
+     - 362.2
+     - 451.0
    * - pnps, Q1 and the Q2 array
-     - 342.5
-     - 339.3
-     - 331.7
+     - 365.7
+     - 366.5
+     - 345.8
    * - Core sources and their degeneration
-     - 180.8
-     - 155.2
-     - 212.0
+     - 221.1
+     - 191.0
+     - 259.2
    * - Reset, its load and the supply's 10 ohm, outside the bandgap
-     - 66.6
-     - 59.5
-     - 79.2
+     - 127.4
+     - 117.6
+     - 145.6
    * - OTA mirror load
-     - 54.5
-     - 41.0
-     - 83.3
+     - 62.3
+     - 48.0
+     - 91.1
    * - Core and filter resistors
-     - 4.4
-     - 4.2
-     - 4.4
+     - 5.4
+     - 5.1
+     - 5.2
    * - Start-up, bias and ready
-     - 5.0
-     - 2.8
-     - 13.9
+     - 9.8
+     - 5.5
+     - 15.6
    * - Total
-     - 532.3
-     - 491.2
-     - 582.8
+     - 604.3
+     - 564.1
+     - 648.0
 
-At tt the largest single device is Q1 (264.9 uV), mostly its flicker noise
-(215.7 uV) beside its collector shot noise (147.9 uV). Each half of the input
-pair follows with about 250 uV, mostly channel thermal noise (225 uV) and
-109 uV of flicker. The pair together therefore outweighs Q1, and at ff_hot
-it dominates with 293 uV a device. Each of the eight Q2 devices gives
-76.8 uV, and the sources b and ref 133.9 and 111.5 uV.
+At tt each half of the input pair gives about 285 uV, mostly channel thermal
+noise (260 uV) beside 113 uV of flicker. Q1 gives 282.0 uV, mostly its
+flicker noise (219.4 uV) beside its collector shot noise (170.4 uV). The
+pair together therefore outweighs Q1, and at ff_hot it dominates with
+319 uV a device. Each of the eight Q2 devices gives 82.3 uV, and the
+sources b and ref 154.8 and 147.5 uV.
 
 The poly resistors are silent in ngspice. The body of res_xhigh_po is a
 voltage-dependent expression with no noise, so only its two contact heads
-(about 90 ohm each) make thermal noise, hence the 4.4 uV of the resistor
+(about 90 ohm each) make thermal noise, hence the 5 uV of the resistor
 group. Silicon resistors of these values would be noisy. The bench estimates
 their share from ``.ac`` runs that inject a current across each resistor,
 times 4kT/R, over the same band (model estimate, same run).
@@ -433,29 +449,29 @@ times 4kT/R, over the same band (model estimate, same run).
      - ss_cold
      - ff_hot
    * - R0
-     - 283.3
-     - 270.1
-     - 278.3
+     - 324.9
+     - 319.0
+     - 305.4
    * - R2
-     - 129.7
-     - 115.8
-     - 148.7
+     - 159.8
+     - 143.6
+     - 182.0
    * - Output filter resistor
-     - 125.7
-     - 114.7
-     - 139.9
+     - 210.8
+     - 194.4
+     - 231.1
    * - R1 on branch b
-     - 120.2
-     - 114.5
-     - 118.4
+     - 137.7
+     - 135.1
+     - 129.8
    * - R1 on branch a
-     - 42.8
-     - 40.8
-     - 42.6
+     - 49.4
+     - 48.5
+     - 46.7
    * - Total with the simulated noise
-     - 642.3
-     - 596.3
-     - 688.9
+     - 749.7
+     - 706.4
+     - 786.6
 
 R0 would be the largest single source, since its noise reaches VREF with the
 offset gain. The noise of the degeneration resistors is not estimated.
@@ -465,7 +481,8 @@ offset gain. The noise of the degeneration resistors is not estimated.
 
 ``tests/test_reference.py`` checks the equations against known answers (a
 VEB slope of -2 mV/K, :math:`V_T \ln 8 / R_0`, a doubled R2), every error
-gain against the unlinearised loop, and the bench's readers against missing
+gain against the unlinearised loop, the devices of the source and loaded OTA
+decks against the netlist's lines, and the bench's readers against missing
 and garbled outputs. The planted fault ``tests/faults/q2_array_one_short.patch``
 leaves one of the eight Q2 devices out. Applied to a copy of the project at
 commit c0daa75 and run with

@@ -31,12 +31,21 @@ class Mos:
     model: str
     w: float
     l: float
+    nf: int = 1
 
     def geometry(self):
+        # Fingers alternate source and drain stripes, drain inside. Two
+        # fingers therefore share one drain between two sources.
         diffusion = 0.29
-        area = self.w * diffusion
-        perimeter = 2 * (self.w + diffusion)
-        return f"w={self.w} l={self.l} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+        finger = self.w / self.nf
+        stripe_area = finger * diffusion
+        stripe_perimeter = 2 * (finger + diffusion)
+        drains = (self.nf + 1) // 2
+        sources = self.nf // 2 + 1
+        fingers = f" nf={self.nf}" if self.nf > 1 else ""
+        return (f"w={self.w} l={self.l}{fingers}"
+                f" ad={drains * stripe_area:.4g} as={sources * stripe_area:.4g}"
+                f" pd={drains * stripe_perimeter:.4g} ps={sources * stripe_perimeter:.4g}")
 
 
 N_RATIO      = 8
@@ -47,16 +56,14 @@ R0           = Resistor(w=0.69, l=275.1)
 R2           = Resistor(w=0.69, l=1578.94)
 R_FILTER     = Resistor(w=0.35, l=271)
 SOURCE       = Mos("sky130_fd_pr__pfet_01v8_lvt", w=28, l=8)
+SOURCE_REF   = Mos("sky130_fd_pr__pfet_01v8_lvt", w=28, l=8, nf=2)
 SOURCE_DEGEN = Resistor(w=1.41, l=561.88)
 PAIR         = Mos("sky130_fd_pr__nfet_01v8", w=10, l=4)
 TAIL         = Resistor(w=0.69, l=117.2)
 LOAD         = Mos("sky130_fd_pr__pfet_01v8_lvt", w=6, l=2)
 LOAD_DEGEN   = Resistor(w=0.69, l=263.11)
 RESET_INPUT  = Mos("sky130_fd_pr__nfet_01v8_lvt", w=4, l=2)    # xpair_ref of cells/por.spice
-START        = Mos("sky130_fd_pr__nfet_01v8_lvt", w=0.42, l=1)
-START_RES    = Resistor(w=0.35, l=67.8)
-CLAMP        = Mos("sky130_fd_pr__pfet_01v8_lvt", w=20, l=8)
-CLAMP_P      = Mos("sky130_fd_pr__pfet_01v8_lvt", w=2, l=1)
+CLAMP_P      = Mos("sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=2)
 CLAMP_N      = Mos("sky130_fd_pr__nfet_01v8_lvt", w=2, l=1)
 
 
@@ -228,7 +235,7 @@ def vref_terms(gains, offset, leakage, source_b, source_ref, reset_current):
     """Systematic VREF terms beside the Banba value, in V.
 
     offset is the bare OTA's own, leakage the further offset that the
-    released start-up devices on its output cause, and source_b and
+    released clamp switches on its output cause, and source_b and
     source_ref are those sources' currents relative to source a, less one."""
     return {"offset":  gains["offset"] * offset,
             "leakage": gains["offset"] * leakage,
@@ -280,7 +287,7 @@ NOISE_GROUPS = (
     ("ota_pair",  ("xpair_", "xtail")),
     ("ota_load",  ("xload_", "xdegen_mirror", "xdegen_out")),
     ("resistors", ("xr1_", "xr0", "xr2", "xfilter_")),
-    ("start_up",  ("xkick_", "xstart", "xclamp", "xpre_")),
+    ("start_up",  ("xkick_", "xpull", "xpull_", "xclamp", "xclamp_", "xarrive_", "xpre_")),
 )
 
 

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import first_high_us, full_swing_edges, read_wrdata, releases, value_at_supply
+from measure import first_high_us, full_swing_edges, peak_average, read_wrdata, releases, value_at_supply
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -185,3 +185,32 @@ def test_garbled_file_fails():
 def test_wrong_vector_count_fails():
     with pytest.raises(ValueError):
         read_wrdata(CASES / "wrdata_two_vectors.txt", ["vdd", "vref", "por_n"])
+
+
+# ----------------------------------------------------------------------------
+# Supply current
+# ----------------------------------------------------------------------------
+
+def test_steady_current_is_its_own_peak():
+    time, _ = ramp()
+    assert peak_average(time, np.full_like(time, 1.2e-6), 0.2e-6) == pytest.approx(1.2e-6)
+
+
+def test_pulse_half_the_window_gives_half():
+    time, _ = ramp()
+    current = np.where((time >= 3e-6) & (time < 3.1e-6), 4e-6, 0.0)
+    assert peak_average(time, current, 0.2e-6) == pytest.approx(2e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_larger_of_two_pulses_wins(first, second):
+    time, _ = ramp()
+    current = np.where((time >= 2e-6) & (time < 2.5e-6), first, 0.0)
+    current = np.where((time >= 6e-6) & (time < 6.5e-6), second, current)
+    assert peak_average(time, current, 0.2e-6) == pytest.approx(max(first, second))
+
+
+def test_record_shorter_than_the_window_fails():
+    time = np.linspace(0, 0.1e-6, 11)
+    with pytest.raises(ValueError):
+        peak_average(time, np.ones_like(time), 0.2e-6)

@@ -14,10 +14,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import ref_startup_post
 
 
-def write_run(path, vdd, vref, por_n, ready):
+def write_run(path, vdd, vref, por_n, ready, current=None):
     time = np.linspace(0, 10e-6, len(vdd))
+    if current is None:
+        current = np.full_like(vdd, 1e-6)
     columns = []
-    for wave in (vdd, vref, por_n, ready):
+    for wave in (vdd, vref, por_n, ready, current):
         columns += [time, wave]
     np.savetxt(path / "ref_startup.dat", np.column_stack(columns))
 
@@ -73,6 +75,16 @@ def test_ready_never_rising_is_an_error(monkeypatch, capsys, tmp_path):
     assert errors == ["error: READY never rises"]
 
 
+def test_supply_peak_over_the_window(monkeypatch, capsys, tmp_path):
+    vdd, vref = ramp_case()
+    time = np.linspace(0, 10e-6, len(vdd))
+    current = np.where((time >= 5e-6) & (time < 5.1e-6), 5e-6, 1e-6)
+    write_run(tmp_path, vdd, vref, vdd.copy(), vdd.copy(), current)
+    figures, errors = run_main(monkeypatch, capsys, tmp_path)
+    assert errors == []
+    assert float(figures["supply_peak_ua"]) == pytest.approx(3.0, abs=0.05)
+
+
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
@@ -84,7 +96,15 @@ def test_missing_file_fails(monkeypatch, tmp_path):
 
 
 def test_short_file_fails(monkeypatch, tmp_path):
-    (tmp_path / "ref_startup.dat").write_text("0 0 0 0 0 0 0 0\n")
+    (tmp_path / "ref_startup.dat").write_text("0 0 0 0 0 0 0 0 0 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        ref_startup_post.main()
+
+
+def test_four_vector_file_fails(monkeypatch, tmp_path):
+    time = np.linspace(0, 10e-6, 101)
+    np.savetxt(tmp_path / "ref_startup.dat", np.column_stack([time, time] * 4))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         ref_startup_post.main()

@@ -190,6 +190,78 @@ def test_pnp_table_refuses_a_falling_current():
 
 
 # ----------------------------------------------------------------------------
+# Devices and decks
+# ----------------------------------------------------------------------------
+
+def test_device_geometry_reads_like_the_netlist():
+    assert ref.SOURCE.geometry() == "w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58"
+    assert ref.SOURCE_REF.geometry() == "w=28 l=8 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16"
+    assert ref.CLAMP_P.geometry() == "w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    assert ref.CLAMP_N.geometry() == "w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    four = ref.Mos("sky130_fd_pr__pfet_01v8_lvt", w=4, l=1, nf=4)
+    assert four.geometry() == "w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74"
+
+
+def device_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith("x")]
+
+
+def test_source_deck_sweeps_both_drawings_on_one_gate():
+    deck = bench.source_deck("header.spice", "cells.spice", 1.5)
+    assert device_lines(deck) == [
+        f"xdegen vdd degen vdd {ref.RESISTOR} w=1.41 l=561.88",
+        "xsource drain_a gate degen vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58",
+        f"xdegen_ref vdd degen_ref vdd {ref.RESISTOR} w=1.41 l=561.88",
+        "xsource_ref drain_ref gate degen_ref vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 nf=2 "
+        "ad=4.06 as=8.12 pd=28.58 ps=57.16"]
+    writes = [line for line in deck.splitlines() if line.startswith("wrdata")]
+    assert len(writes) == len(bench.TEMPERATURES) * len(bench.SOURCE_DRAINS)
+    assert all(line.endswith("i(vsense_a) i(vsense_ref)") for line in writes)
+
+
+def test_loaded_ota_holds_the_released_clamp_switches_alone():
+    bare = device_lines(bench.ota_deck("header.spice", "cells.spice", 1.5, "bare"))
+    loaded = device_lines(bench.ota_deck("header.spice", "cells.spice", 1.5, "loaded"))
+    assert loaded[:len(bare)] == bare
+    assert loaded[len(bare):] == [
+        "xclamp_p out vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        "xclamp_n out 0 vdd 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+
+
+def write_sources(folder, gate, ref_share, columns=2):
+    for index, drain in enumerate(bench.SOURCE_DRAINS):
+        current = 1e-7 * (1 + 0.01 * drain) * np.exp((gate[-1] - gate) / 0.05)
+        fields = [gate, current, gate, ref_share * current][:2 * columns]
+        np.savetxt(folder / f"source_{bench.tag(27.0)}_{index}.dat", np.column_stack(fields), fmt="%.10e")
+
+
+def test_ref_source_current_comes_from_its_own_table(tmp_path):
+    gate = bench.sweep(*bench.gate_sweep(1.5))
+    write_sources(tmp_path, gate, 0.998)
+    tables = bench.Tables.__new__(bench.Tables)
+    tables.gate = gate
+    tables.source, tables.source_ref = bench.read_sources(tmp_path, 27.0, gate)
+    a = tables.source_current(0.9, 0.7)
+    assert a == pytest.approx(1e-7 * 1.007 * np.exp((gate[-1] - 0.9) / 0.05), rel=1e-3)
+    assert tables.source_current(0.9, 0.7, "ref") / a == pytest.approx(0.998, rel=1e-9)
+    with pytest.raises(KeyError):
+        tables.source_current(0.9, 0.7, "b")
+
+
+def test_source_tables_without_the_ref_drawing_or_positive_current_fail(tmp_path):
+    gate = bench.sweep(*bench.gate_sweep(1.5))
+    write_sources(tmp_path, gate, 0.998, columns=1)
+    with pytest.raises(ValueError):
+        bench.read_sources(tmp_path, 27.0, gate)
+    write_sources(tmp_path, gate, -1.0)
+    with pytest.raises(ValueError, match="not positive"):
+        bench.read_sources(tmp_path, 27.0, gate)
+    write_sources(tmp_path, gate, 0.998)
+    with pytest.raises(ValueError, match="gate sweep"):
+        bench.read_sources(tmp_path, 27.0, gate + 1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Noise groups
 # ----------------------------------------------------------------------------
 
@@ -198,6 +270,9 @@ def test_noise_groups_follow_the_instance_names():
     assert ref.noise_group(("xbandgap", "xpair_a")) == "ota_pair"
     assert ref.noise_group(("xbandgap", "xsource_ref")) == "sources"
     assert ref.noise_group(("xbandgap", "xsource_bias")) == "bias_and_ready"
+    for device in ("xclamp", "xclamp_top", "xclamp_p", "xpull", "xpull_feed", "xarrive_hold", "xpre_on"):
+        assert ref.noise_group(("xbandgap", device)) == "start_up"
+    assert ref.noise_group(("xbandgap", "xready_p")) == "bias_and_ready"
     assert ref.noise_group(("xpor", "xpair_ref")) == "outside"
     assert ref.noise_group(()) == "outside"
 
