@@ -386,7 +386,10 @@ def merge_sweeps(up, down, temperatures, tolerance=1e-4):
     """Each temperature from whichever sweep found the true operating point.
 
     down runs in the opposite order to up. Where both are valid they must
-    agree, and a temperature where neither is valid voids the run."""
+    agree, and a model temperature where neither is valid voids the run. The
+    1 C points between the model's temperatures only carry the sweeps along,
+    and the kick latch's set state, a DC solution that a supply ramp does not
+    reach, can take one of them in both directions (ss_cold, 8 C)."""
     down = {name: values[::-1] for name, values in down.items()}
     if not np.allclose(up["celsius"], down["celsius"]):
         raise ValueError("the two sweeps do not cover the same temperatures")
@@ -394,14 +397,14 @@ def merge_sweeps(up, down, temperatures, tolerance=1e-4):
     both = valid_up & valid_down
     if np.any(np.abs(up["vref"][both] - down["vref"][both]) > tolerance):
         raise ValueError("the two sweeps disagree on VREF")
-    missing = ~(valid_up | valid_down)
-    if np.any(missing):
-        raise ValueError(f"no true operating point at {up['celsius'][missing]} C, "
-                         "supply current outside 0.2 to 10 uA or READY low")
     rows = [np.flatnonzero(np.isclose(up["celsius"], value)) for value in temperatures]
     if any(len(row) != 1 for row in rows):
         raise ValueError("a temperature of the model is not on the sweep")
-    rows = [int(row[0]) for row in rows]
+    rows = np.array([int(row[0]) for row in rows])
+    missing = ~(valid_up | valid_down)[rows]
+    if np.any(missing):
+        raise ValueError(f"no true operating point at {up['celsius'][rows][missing]} C, "
+                         "supply current outside 0.2 to 10 uA or READY low")
     return {name: np.where(valid_up, up[name], down[name])[rows] for name in up}
 
 

@@ -36,6 +36,9 @@ xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   a
 .nodeset v(xpor.upper1)={vdd} v(xpor.upper2)={vdd*37/42} v(xpor.upper3)={vdd*32/42}
 .nodeset v(xpor.upper4)={vdd*27/42} v(xpor.lower1)={vdd*20/42} v(xpor.lower2)={vdd*15/42}
 .nodeset v(xpor.lower3)={vdd*10/42} v(xpor.lower4)={vdd*5/42}
+* The start-up as released. Its kick latch also solves half-way or set.
+.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={vdd} v(xbandgap.weak)=0 v(xbandgap.pull_g)=0
+.nodeset v(xbandgap.arrive)=0 v(xbandgap.arrive_b)={vdd} v(xbandgap.clamp)={vdd}
 
 .control
 set num_threads=1

@@ -44,8 +44,11 @@ xbandgap_op vdd_settled vref_op ibias_op ready_op 0 bandgap
 xpor_op vdd_settled vref_op ibias_op ready_op por_n_op 0 por
 
 * The reference has a zero-current solution too, so the operating point is
-* started near the working one.
+* started near the working one. Its kick latch also solves half-way or set
+* (VREF 0.49 V with READY low at ss_cold), so the start-up nodes are started
+* as released.
 .nodeset v(vref_op)=0.6 v(xbandgap_op.branch_a)=0.6 v(xbandgap_op.branch_b)=0.6
+.nodeset v(xbandgap_op.kick)=0 v(xbandgap_op.weak)=0 v(xbandgap_op.arrive)=0 v(xbandgap_op.pull_g)=0
 
 * ----------------------------------------------------------------------------
 * Measurement

@@ -422,8 +422,15 @@ says they are from the extracted core.
    value over the corners and 1.0 to 1.8 V, because n Vt ln 2 of clamp level
    per doubling of the pull and the clamp's temperature slope differ from the
    degenerated sources. settle_us is 5.69 us (tt), 8.74 us (ss_cold) and
-   4.83 us (ff_hot) against 4 us. Not fixed. Two attempts, in hand decks of
-   the bandgap and reset at the three corners:
+   4.83 us (ff_hot) against 4 us. At ss_cold the gate arrives near 3 us and
+   the kick then waits for VREF to pass its sense, near 5.8 us, because VREF
+   rises only once the current is there. An estimate from these figures
+   says the 4 us does not close at ss_cold inside the 2 uA of V1: the core
+   conducts from about 0.8 us of the ramp, the gate and clamp take about
+   1.5 pC (1.5 us at 1 uA), and the loop then needs about 2.7 of its 0.8 us
+   time constants to bring a 15% level error to 1%, with the R2 node's 0.6
+   to 0.9 us in series. Not fixed. Two attempts, in hand decks of the bandgap
+   and reset at the three corners:
 
    a. R2 node precharged from Q1 while the kick is high, kick ended by the
       clamp copy alone, 1 us and 10 us supply ramps: settle_us 3.4 to 3.7 us (tt), 4.4 to 4.9 us (ss_cold) and 2.9
@@ -434,6 +441,19 @@ says they are from the extracted core.
    b. Clamp widths of 20 to 56 um and pulls of 0.3 to 2.5 uA, with the kick
       held on: a width that centres tt at 1.5 V leaves ss_cold at 1.0 V 11
       to 17% low and ff_hot at 1.8 V 15 to 34% high.
+
+3.25 Operating points on the kick latch's set state (startup and model, ss_cold)
+   A DC solution of the bandgap can hold the kick latch half-way or set,
+   with READY low and VREF near 0.49 V. The start-up bench's copy of the
+   reference, solved at the settled supply from a zero start, landed there at
+   ss_cold and gave vref_quiet as 114 mV. The model's temperature sweep landed
+   there at 8 C in both directions with the planted Q2 fault, which voided
+   the fault's run. Hinted toward the set state, a fresh operating point of
+   the bandgap and reset at ss_cold and 1.736 V still solved released, and no
+   transient of the vref, ref_startup or supply_dip benches ended set. Fixed in the
+   benches: every operating point starts the start-up nodes as released, and
+   the model needs a true point only at its own temperatures, not at the 1 C
+   steps that carry its sweeps.
 
 4 Power-on reset
 ================
@@ -529,6 +549,19 @@ says they are from the extracted core.
    for the timer after the kick (3.15, 3.16). At ss_cold VREF is 8.1 mV from
    its operating point after 8 us and ACT makes only 6 edges from 8 to
    12 us. Not fixed.
+
+5.6 Release after 4 us with the rebuilt start-up (signoff run, every corner)
+   With the start-up of 3.20 to 3.24 the reset releases once at 5.59 us
+   (tt), 7.73 us (ss_cold) and 4.35 us (ff_hot), with VREF at 0.585 to
+   0.587 V, and ACT makes 8, 4 and 8 edges from 8 to 12 us (CI run of commit
+   3f77b0d). VREF starts to rise only when VDD is near 1.5 V (tt), 1.7 V
+   (ss_cold) and 1.3 V (ff_hot). A hand deck of the bandgap and reset fed
+   with that run's VDD gave the same release times, and showed the gate
+   only 0.14 V below VDD at 2.0 us at ss_cold, against 0.68 V at its
+   working level, while the pull of about 1 uA moved it. The gate and clamp need about 1 pC against
+   the supply, so a pull inside the 2 uA of V1 cannot place the gate before
+   about a microsecond after VDD reaches 0.9 V, and VREF then takes 0.6 to
+   0.9 us time constants to follow. Not fixed.
 
 6 Model and logic
 =================

@@ -120,8 +120,7 @@ coefficient would change.
 
 Every figure in this section comes from the run
 ``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot``
-(folder ``build/signoff/nerith.sim.model``) on the working tree of this
-change. The model agrees with the schematic within 0.06 mV at every corner,
+(folder ``build/signoff/nerith.sim.model``) at commit 3f77b0d. The model agrees with the schematic within 0.06 mV at every corner,
 against the specification's 5 mV (row model_agreement).
 
 .. list-table::
@@ -317,8 +316,8 @@ on the schematic with 30 fixed-seed samples. The runs
 (folder ``build/signoff/nerith.sim.vref``) and
 ``signoff sim -j 3 --out build/signoff/nerith.sim.vref_corners signoff/nerith.toml vref --corner ss_cold,ff_hot --samples 30``
 were made on the cells of commit ce8b790, before the ref source was drawn
-with two fingers and the start-up was redrawn, and were not repeated on the
-working tree of this change. Three samples gave no value, because VREF still
+with two fingers and the start-up was redrawn, and were not repeated for
+this table. Three samples gave no value, because VREF still
 moved after 40 us (tt at 1.8 V sample 25, ss_cold at 1.8 V samples 22 and
 25), so those supplies hold 29 and 28 samples. The table gives the spreads (schematic).
 

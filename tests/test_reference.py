@@ -331,6 +331,15 @@ def test_a_temperature_with_no_true_point_fails():
         bench.merge_sweeps(up, down, [0.0, 1.0, 2.0])
 
 
+def test_a_false_point_between_model_temperatures_is_passed_over():
+    up = bench.read_sweep(CASES / "model_sweep_up.dat", UP)
+    down = bench.read_sweep(CASES / "model_sweep_down_false.dat", DOWN)
+    missing = ~(bench.valid_points(up) | bench.valid_points(reverse(down)))
+    assert list(missing) == [False, True, False]
+    points = bench.merge_sweeps(up, down, [0.0, 2.0])
+    assert points["vref"] == pytest.approx([0.601202, 0.601210])
+
+
 def test_sweeps_that_disagree_fail():
     up = bench.read_sweep(CASES / "model_sweep_up.dat", UP)
     down = bench.read_sweep(CASES / "model_sweep_down.dat", DOWN)
