@@ -58,7 +58,9 @@ rboost_hold boost_hold xbandgap.boost_on 1e12
 .nodeset v(xpor.upper1)={vdd} v(xpor.upper2)={vdd*37/42} v(xpor.upper3)={vdd*32/42}
 .nodeset v(xpor.upper4)={vdd*27/42} v(xpor.lower1)={vdd*20/42} v(xpor.lower2)={vdd*15/42}
 .nodeset v(xpor.lower3)={vdd*10/42} v(xpor.lower4)={vdd*5/42}
-* The start-up as released. Its kick latch also solves half-way or set.
+* The start-up as released. Its kick also solves half-way, with READY low,
+* which the checks below refuse. Ties on kick, as in the reference bench,
+* sent the boosted point at ss_cold to zero current.
 .nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={vdd} v(xbandgap.weak)=0 v(xbandgap.pull_g)=0
 .nodeset v(xbandgap.arrive)=0 v(xbandgap.arrive_b)={vdd} v(xbandgap.clamp)={vdd}
 
@@ -73,6 +75,11 @@ op
 let supply_ua = -1e6 * i(vsupply)
 if supply_ua < 0.2 or supply_ua > 10
   echo "error: supply current outside 0.2 to 10 uA, false operating point"
+  quit
+end
+let tie_mv = 1000 * (abs(v(xbandgap.kick)) + abs(v(vdd) - v(xbandgap.kick_b)))
+if tie_mv > 5 or v(ready) < 0.9 * v(vdd)
+  echo "error: the start-up is not released in the operating point"
   quit
 end
 if v(xbandgap.boost_on) > 0.1 * v(vdd)
@@ -143,6 +150,11 @@ op
 let supply_ua = -1e6 * i(vsupply)
 if supply_ua < 0.2 or supply_ua > 10
   echo "error: supply current outside 0.2 to 10 uA, false operating point"
+  quit
+end
+let tie_mv = 1000 * (abs(v(xbandgap.kick)) + abs(v(vdd) - v(xbandgap.kick_b)))
+if tie_mv > 5 or v(ready) < 0.9 * v(vdd)
+  echo "error: the start-up is not released in the operating point"
   quit
 end
 if v(xbandgap.boost_on) < 0.9 * v(vdd)

@@ -36,9 +36,15 @@ xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   a
 .nodeset v(xpor.upper1)={vdd} v(xpor.upper2)={vdd*37/42} v(xpor.upper3)={vdd*32/42}
 .nodeset v(xpor.upper4)={vdd*27/42} v(xpor.lower1)={vdd*20/42} v(xpor.lower2)={vdd*15/42}
 .nodeset v(xpor.lower3)={vdd*10/42} v(xpor.lower4)={vdd*5/42}
-* The start-up as released. Its kick latch also solves half-way or set.
+* The start-up as released. Its kick also solves half-way, with READY low
+* and the supply rejection near 17 dB (ss at 1.8 V and 0 C), even from
+* hints, so kick and kick_b are tied through 10 kohm to the levels their
+* inverter drives once the core runs. At the true point the ties sit within
+* millivolts of those levels, which is checked.
 .nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={vdd} v(xbandgap.weak)=0 v(xbandgap.pull_g)=0
 .nodeset v(xbandgap.arrive)=0 v(xbandgap.arrive_b)={vdd} v(xbandgap.clamp)={vdd}
+rkick   xbandgap.kick   0   10k
+rkick_b xbandgap.kick_b vdd 10k
 
 .control
 set num_threads=1
@@ -47,6 +53,11 @@ op
 let supply_ua = -1e6 * i(vsupply)
 if supply_ua < 0.2 or supply_ua > 10
   echo "error: supply current outside 0.2 to 10 uA, false operating point"
+  quit
+end
+let tie_mv = 1000 * (abs(v(xbandgap.kick)) + abs(v(vdd) - v(xbandgap.kick_b)))
+if tie_mv > 5 or v(ready) < 0.9 * v(vdd)
+  echo "error: the start-up is not released in the operating point"
   quit
 end
 

@@ -451,9 +451,26 @@ says they are from the extracted core.
    the fault's run. Hinted toward the set state, a fresh operating point of
    the bandgap and reset at ss_cold and 1.736 V still solved released, and no
    transient of the vref, ref_startup or supply_dip benches ended set. Fixed in the
-   benches: every operating point starts the start-up nodes as released, and
-   the model needs a true point only at its own temperatures, not at the 1 C
-   steps that carry its sweeps.
+   benches: the reference, loop and model operating points start the
+   start-up nodes as released, and the model needs a true point only at its
+   own temperatures, not at the 1 C steps that carry its sweeps. The
+   reference bench also ties kick and kick_b through 10 kohm to their
+   released levels, which gave the same rejection and noise to 0.01 dB at
+   the three corners and mended the crossing ss_cold_high_supply, where the
+   operating point had given 17 dB. The start-up bench's copy stayed
+   half-way with hints and went to zero current with ties (tt), so it is now
+   brought up by a 2 us supply ramp in a second, short transient after the
+   run, with the carrier and clock stopped, and must be settled within
+   0.2 mV with READY high. It gave 0.5999, 0.6001 and 0.5977 V at tt,
+   ss_cold and ff_hot in a deck of the bandgap and reset.
+
+3.26 VREF high below the bandgap's floor (por, ss_cold)
+   On the slow sweep at ss_cold the kick ends near 0.76 V of VDD, and from
+   there to 0.96 V VREF rises to 0.80 V, because the output source has no
+   drain headroom and the OTA holds the gate near ground. VREF is 0.609 V
+   at 0.984 V and 0.605 V when VDD first passes 0.99 V (row vref_at_floor),
+   and POR_N stays low throughout, because a high VREF keeps the comparator
+   from releasing. Not a row, and left as it is.
 
 4 Power-on reset
 ================
