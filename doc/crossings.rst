@@ -18,11 +18,11 @@ Each bench ran through
 ``signoff sim crossings/nerith.toml BENCH --corner NAME`` (the lanes of
 ``make crossings``), on the schematics of the limiter, bandgap and reset and
 the extracted multiplier, and each log is kept under build/crossings/. The
-runs were made in two parts on 2026-12-23, on the netlists of commit 79acbd9
-of the project: harvest and limiter_loop from 01:29 UTC (recorded at commit
-128ce8c, whose cells are the same and whose layout script draws the same
-GDS), and reference, vref and por from
-02:51 UTC.
+runs were made in two parts on 2026-12-23: harvest and limiter_loop from
+01:29 UTC on the netlists of commit 79acbd9 (recorded at commit 128ce8c,
+whose cells are the same and whose layout script draws the same GDS), and
+reference, vref and por from 15:25 UTC at commit fa8e80a, on the bandgap of
+its rebuilt start-up.
 
 The configuration crossings/nerith.toml includes the sign-off configuration,
 and through it the locked limits, so every row is the specification's own and
@@ -137,11 +137,16 @@ attempts are recorded in nerith design failures, 2.9.
 3 Reference
 ===========
 
-The reference meets psrr_dc and psrr_1mhz at every crossing. The table gives
-the figures of the reference bench and, from the vref bench run without
-mismatch samples, the VREF range over 0 to 70 C. The vref rows are stated
-with 30 samples at the sign-off corners, so these VREF figures judge no row.
-The noise is from .noise and is printed only.
+The reference meets psrr_dc and psrr_1mhz at four crossings. At
+ss_cold_low_rc the reference bench found no true operating point (supply
+current outside 0.2 to 10 uA), so that run gave no figure. The bandgap's
+kick latch also solves half-way or at zero current in DC (nerith design
+failures, 3.25), and the bench's hints and ties do not reach the true point
+there. The table gives the figures of the reference bench and, from the vref
+bench run without mismatch samples, the VREF range over 0 to 70 C, which is
+reached by supply ramps and so has a value at every crossing. The vref rows
+are stated with 30 samples at the sign-off corners, so these VREF figures
+judge no row. The noise is from .noise and is printed only.
 
 .. list-table::
    :header-rows: 1
@@ -154,40 +159,38 @@ The noise is from .noise and is printed only.
      - vref_min (V)
      - vref_max (V)
    * - ss_cold_low_rc
-     - 62.2
-     - 22.6
-     - 516
-     - 0.5978
-     - 0.6000
+     - no value
+     - no value
+     - no value
+     - 0.5962
+     - 0.5984
    * - ss_cold_high_supply
-     - 84.6
-     - 32.4
-     - 488
-     - 0.6008
-     - 0.6018
+     - 84.8
+     - 48.5
+     - 563
+     - 0.5990
+     - 0.6003
    * - ff_hot_low_supply
-     - 60.9
-     - 33.2
-     - 559
-     - 0.5997
-     - 0.6025
+     - 61.4
+     - 45.6
+     - 626
+     - 0.5992
+     - 0.6015
    * - tt_cold
      - 80.5
-     - 28.6
-     - 518
-     - 0.5997
-     - 0.6012
+     - 33.5
+     - 593
+     - 0.5984
+     - 0.5999
    * - tt_hot
-     - 64.2
-     - 30.6
-     - 557
-     - 0.5997
-     - 0.6012
+     - 64.4
+     - 43.4
+     - 621
+     - 0.5984
+     - 0.5999
 
 The tt_cold and tt_hot vref runs are the same deck, because the bench sweeps
-temperature itself. The false operating point that stopped the earlier
-vref run at ss_cold_high_supply is gone, because each temperature is now
-reached by a supply ramp from zero.
+temperature itself.
 
 4 Power-on reset
 ================
@@ -206,35 +209,35 @@ row at every crossing. The table gives the figures of the por sweep.
      - releases
      - vref_at_0v99_v
    * - ss_cold_low_rc
-     - 1.073
-     - 1.012
-     - 60.9
+     - 1.070
+     - 1.002
+     - 68.3
      - 2
-     - 0.601
+     - 0.604
    * - ss_cold_high_supply
-     - 1.077
-     - 1.007
-     - 70.4
-     - 2
-     - 0.603
-   * - ff_hot_low_supply
-     - 1.080
-     - 1.014
-     - 65.9
-     - 2
-     - 0.598
-   * - tt_cold
-     - 1.078
-     - 1.008
+     - 1.074
+     - 1.004
      - 69.7
      - 2
-     - 0.602
-   * - tt_hot
-     - 1.078
-     - 1.009
-     - 69.5
+     - 0.605
+   * - ff_hot_low_supply
+     - 1.084
+     - 1.016
+     - 67.5
      - 2
      - 0.599
+   * - tt_cold
+     - 1.076
+     - 1.006
+     - 69.3
+     - 2
+     - 0.601
+   * - tt_hot
+     - 1.076
+     - 1.007
+     - 69.1
+     - 2
+     - 0.598
 
 5 Multiplier
 ============

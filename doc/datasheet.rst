@@ -43,7 +43,7 @@ The top level, ``cells/nerith.spice``, has the pins below.
      - harvested supply, 1.2 to 1.8 V in operation, to the storage capacitor and the tag's logic
    * - VREF
      - output
-     - 0.6 V reference, high impedance (2 Mohm filter), for gates only
+     - 0.6 V reference, high impedance (2 Mohm, 30 fF filter), for gates only
    * - POR_N
      - output
      - reset to the logic, low while asserted, CMOS on VDD
@@ -54,7 +54,8 @@ The top level, ``cells/nerith.spice``, has the pins below.
 IBIAS and READY run between the bandgap and the reset inside the IP. READY is
 low at every supply below the reference's floor and rises once the start-up
 has let go, a timer that tracks the loop has run out and VDD has the reset's
-headroom. POR_N stays low while READY is low.
+headroom. It falls, with its timer cleared, when that headroom is lost in a
+supply dip. POR_N stays low while READY is low.
 
 3 Operating conditions
 ======================
@@ -84,7 +85,7 @@ The figures of section 4 hold under the conditions below.
 
 .. characteristics begin: written by model/datasheet.py
 
-The table below was written by model/datasheet.py from the CI run (.ci/run) on a clean clone of commit f62df1c on 2026-12-23, 06:12 to 06:41 UTC, whose verdict was SIGNOFF OPEN. Each row is judged at tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors) unless it shows one corner. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given, and a dash means no value. The source column says whether a figure comes from the model, the schematic, the extracted layout, the RTL or the routed layout. A pending row is not met yet and is listed in section 7.
+The table below was written by model/datasheet.py from the CI run (.ci/run) on a clean clone of commit fa8e80a on 2026-12-23, 15:25 to 16:00 UTC, whose verdict was SIGNOFF OPEN. Each row is judged at tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors) unless it shows one corner. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given, and a dash means no value. The source column says whether a figure comes from the model, the schematic, the extracted layout, the RTL or the routed layout. A pending row is not met yet and is listed in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +121,9 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - Highest VDD at 0 dBm available with no load
      - at most 1.9
      - V
-     - 1.698
-     - 1.77
-     - 1.598
+     - 1.701
+     - 1.766
+     - 1.607
      - schematic
      - pass
    * - limiter_phase_margin
@@ -138,7 +139,7 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VDD at the end of the start-up run, -10 dBm, logic running, typical
      - 1.2 to 1.8
      - V
-     - 1.651
+     - 1.65
      - -
      - -
      - schematic
@@ -147,8 +148,8 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VDD at the end of the start-up run, -10 dBm, logic running
      - 1.2 to 1.8
      - V
-     - 1.651
-     - 1.737
+     - 1.65
+     - 1.736
      - 1.53
      - schematic
      - pass
@@ -165,52 +166,52 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - Reset release time from zero at -10 dBm
      - at most 4
      - us
-     - 5.502
-     - 7.05
-     - 4.62
+     - 5.591
+     - 7.729
+     - 4.352
      - schematic
      - pending
    * - vref_quiet
      - VREF departure from its operating point from 8 us on, logic switching
      - at most 6
      - mV
-     - 1.786
-     - 8.077
-     - 4.638
+     - 3.891
+     - 11.28
+     - 1.393
      - schematic
      - pending
    * - vref_high
      - Highest VREF over 0 to 70 C, mean plus 3 sigma, untrimmed
      - at most 0.63
      - V
-     - -
-     - -
-     - -
-     - no value
-     - pending
+     - 0.5829 to 0.6184
+     - 0.583 to 0.6191
+     - 0.583 to 0.6177
+     - schematic
+     - pass
    * - vref_low
      - Lowest VREF over 0 to 70 C, mean minus 3 sigma, untrimmed
      - at least 0.57
      - V
-     - -
-     - -
-     - -
-     - no value
-     - pending
+     - 0.5779 to 0.6178
+     - 0.5775 to 0.6186
+     - 0.5773 to 0.6172
+     - schematic
+     - pass
    * - psrr_dc
      - Reference PSRR at DC
      - at least 40
      - dB
-     - 73.91
-     - 59.47
-     - 65.6
+     - 73.98
+     - 59.41
+     - 66.25
      - schematic
      - pass
    * - psrr_dc_stretch
      - Reference PSRR at DC, typical
      - at least 50
      - dB
-     - 73.91
+     - 73.98
      - -
      - -
      - schematic
@@ -219,53 +220,53 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - Reference PSRR at 1 MHz
      - at least 20
      - dB
-     - 29.44
-     - 27.87
-     - 29.2
+     - 36.51
+     - 30.02
+     - 45.16
      - schematic
      - pass
    * - noise
      - VREF output noise, 10 Hz to 10 MHz, from .noise
      - printed only
      - uV
-     - 532.3
-     - 491.2
-     - 582.8
+     - 604.3
+     - 564.1
+     - 648
      - schematic
      - stretch
    * - phase_margin
      - Phase margin of the bandgap loop
      - at least 45
      - deg
-     - 57.74
-     - 52.6
-     - 66.92
+     - 57.77
+     - 51.75
+     - 66.9
      - schematic
      - pass
    * - ref_startup
      - VREF after a supply ramp from zero in 1 us and in 100 us
      - 0.57 to 0.63
      - V
-     - 0.6011
-     - 0.6018
-     - 0.5975 to 0.5978
+     - 0.5998
+     - 0.6002
+     - 0.5979
      - schematic
      - pass
    * - model_agreement
      - Largest model-to-transistor VREF difference over 0 to 70 C
      - at most 5
      - mV
-     - 0.04772
-     - 0.04963
-     - 0.07291
+     - 0.0351
+     - 0.05157
+     - 0.04724
      - model against schematic
      - pass
    * - por_release
      - VDD at reset release, rising supply
      - 0.99 to 1.17
      - V
-     - 1.079
-     - 1.077
+     - 1.076
+     - 1.074
      - 1.079
      - schematic
      - pass
@@ -273,16 +274,16 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - Reset hysteresis referred to VDD
      - at least 50
      - mV
-     - 70.61
-     - 70.4
-     - 67.19
+     - 69.66
+     - 69.66
+     - 67.28
      - schematic
      - pass
    * - iq
      - Quiescent current of reference, limiter and reset, 1.5 V, 27 C
      - at most 1.2
      - uA
-     - 1.066
+     - 1.038
      - -
      - -
      - schematic
@@ -337,26 +338,26 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - at least 0.99
      - V
      - 1.637
-     - 1.722
-     - 1.514
+     - 1.721
+     - 1.52
      - schematic
      - pass
    * - release_vref
      - VREF at the first reset release from zero at -10 dBm
      - 0.57 to 0.63
      - V
-     - 0.5742
-     - 0.5733
-     - 0.5924
+     - 0.5852
+     - 0.5869
+     - 0.5867
      - schematic
      - pass
    * - ready_time
      - READY rising from zero at -10 dBm
      - at most 3.2
      - us
-     - 5.497
-     - 7.043
-     - 4.615
+     - 5.585
+     - 7.722
+     - 4.348
      - schematic
      - pending
    * - logic_edges
@@ -364,7 +365,7 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - 8
      -  
      - 8
-     - 6
+     - 4
      - 8
      - schematic
      - pending
@@ -417,9 +418,9 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VDD at reset release on supply ramps
      - at least 0.99
      - V
-     - 1.083 to 1.5
-     - 1.082 to 1.2
-     - 1.082 to 1.799
+     - 1.08 to 1.5
+     - 1.079 to 1.2
+     - 1.082 to 1.8
      - schematic
      - pass
    * - ramp_releases
@@ -435,27 +436,72 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VREF when VDD first passes 0.99 V on the slow supply sweep
      - 0.57 to 0.63
      - V
-     - 0.6013
-     - 0.603
-     - 0.5969
+     - 0.5999
+     - 0.6054
+     - 0.5973
      - schematic
      - pass
    * - ref_settle
      - Last time VREF is more than 6 mV from its final value, 1 us supply ramp
      - at most 4
      - us
-     - 5.577
-     - 8.686
-     - 8.31
+     - 5.693
+     - 8.736
+     - 4.828
      - schematic
      - pending
    * - ramp_vref_at_release
      - VREF at reset release on supply ramps
      - 0.57 to 0.63
      - V
-     - 0.5797 to 0.6024
-     - 0.572 to 0.6032
-     - 0.5936 to 0.6115
+     - 0.5839 to 0.6161
+     - 0.5828 to 0.6023
+     - 0.5895 to 0.6008
+     - schematic
+     - pass
+   * - startup_current
+     - Largest supply current of bandgap and reset, averaged over 0.2 us, on supply ramps
+     - at most 2
+     - uA
+     - 2.555 to 4.223
+     - 2.18 to 2.93
+     - 4.334 to 4.434
+     - schematic
+     - pending
+   * - dip_releases
+     - Reset releases on the return from a supply dip
+     - 1
+     -  
+     - 1
+     - 1
+     - 1
+     - schematic
+     - pass
+   * - dip_release_vdd
+     - VDD at the first reset release on the return from a supply dip
+     - at least 0.99
+     - V
+     - 1.12 to 1.636
+     - 1.638 to 1.639
+     - 1.115 to 1.633
+     - schematic
+     - pass
+   * - dip_vref_at_release
+     - VREF at the first reset release on the return from a supply dip
+     - 0.57 to 0.63
+     - V
+     - 0.5896 to 0.6128
+     - 0.5451 to 0.589
+     - 0.5868 to 0.6324
+     - schematic
+     - pending
+   * - dip_por_low
+     - Lowest VDD above 0.4 V with POR_N high, from the reset's assertion in a supply dip on
+     - at least 0.99
+     - V
+     - 1.12 to 1.636
+     - 1.638 to 1.639
+     - 1.115 to 1.633
      - schematic
      - pass
 
@@ -524,9 +570,8 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
 VREF is untrimmed. The model of the reference (``model/reference.py``)
 states it from the Banba equations with parameters taken from simulations of
 the bandgap's own devices at the same corner, and it agrees with the
-schematic within 0.073 mV over 0 to 70 C at every corner (run
-``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot`` at
-commit c0daa75, row model_agreement). The reference model document gives the
+schematic within 0.052 mV over 0 to 70 C at every corner (model bench of
+the run named in section 4, row model_agreement). The reference model document gives the
 model, its parameters and the runs in full.
 
 The error budget before trim is given below, in mV at 3 sigma (model, same
@@ -558,22 +603,25 @@ samples of each device, times their gains at VREF.
      - 13.3
    * - Root sum of squares
      - 23.8
-     - 23.0
+     - 23.1
      - 26.1
 
-The vref bench measures 6.8 to 8.1 mV at 1 sigma on the schematic (30
-fixed-seed samples at each corner and supply, runs named in the reference
-model document), against the model's 7.7 to 8.7 mV. The mean less 3 sigma
-is 572.8 to 575.6 mV and the mean plus 3 sigma 620.5 to 623.0 mV, inside the
-specified 570 to 630 mV. The OTA's input offset is the largest term.
+The vref bench measures 5.7 to 6.8 mV at 1 sigma on the schematic (30
+fixed-seed samples at each corner and supply, rows vref_high and vref_low of
+the run named in section 4), against the model's 7.7 to 8.7 mV. The mean
+less 3 sigma is 577.3 to 579.0 mV and the mean plus 3 sigma 617.5 to
+619.1 mV, inside the specified 570 to 630 mV. The OTA's input offset is the
+largest term.
 
-VREF noise from 10 Hz to 10 MHz is 532.3 uV rms at tt (reference bench, and
-``.noise`` of the model run, schematic). It is an estimate from ``.noise``.
-The OTA input pair (354.8 uV) and the pnps (342.5 uV, Q1 alone 264.9 uV,
-mostly flicker) dominate. The kit's res_xhigh_po makes no body noise in
-ngspice, so the resistors add only 4.4 uV there. Thermal noise of resistors of
-the same values would bring the total to an estimated 642 uV at tt, R0 being
-the largest share (model estimate, same run).
+VREF noise from 10 Hz to 10 MHz is 604.3 uV rms at tt (reference bench, and
+``.noise`` of the model bench, schematic, run named in section 4). It is an
+estimate from ``.noise``. The OTA input pair (402.9 uV) and the pnps
+(365.7 uV, mostly flicker) dominate. It was 532 uV before the output
+filter capacitor went from 0.1 pF to 30 fF and the start-up was rebuilt, in
+one change. The kit's res_xhigh_po makes no
+body noise in ngspice, so the resistors add only 5.4 uV there. Thermal noise
+of resistors of the same values would bring the total to an estimated
+750 uV at tt, R0 being the largest share (model estimate, same run).
 
 7 Open items
 ============
@@ -587,15 +635,17 @@ figures are in the table of section 4.
    * - Row
      - State
    * - release_time, ready_time
-     - The reset releases after the 4 us limit (and READY rises after 3.2 us) at every corner, because the reference starts near 1.25 V of VDD and READY then waits for its timer.
+     - The reset releases after the 4 us limit (and READY rises after 3.2 us) at every corner, because VREF starts only when VDD is near 1.3 to 1.7 V. The gate and clamp need about 1 pC, which the start-up's pull, held inside 2 uA, moves in about a microsecond once VDD allows.
    * - ref_settle, vref_quiet
      - VREF settles late on the 1 us ramp, and at ss_cold it is still more than 6 mV from its operating point after 8 us in the start-up run.
    * - logic_edges
      - With the late release at ss_cold, ACT makes fewer than 8 edges from 8 to 12 us.
-   * - vref_high, vref_low
-     - A few mismatch samples at 1.8 V give no value, because VREF still moves after 40 us, so the rows are not judged. The samples that settle are inside 570 to 630 mV.
+   * - startup_current
+     - Bandgap and reset draw 2.2 to 4.4 uA averaged over 0.2 us on the 10 and 30 us ramps, against 2 uA.
+   * - dip_vref_at_release
+     - After a dip to 0.7 V the reset releases once, but with VREF at 0.545 V (ss_cold) and 0.632 V (ff_hot).
    * - shunt_high at the crossing corners
-     - The limiter sinks 1.41 uA at ss_cold with low resistors and capacitors, against 25 uA (crossing corners document).
+     - The limiter sinks 1.41 uA at ss_cold with low resistors and capacitors, against 25 uA, and the reference bench finds no true operating point at that crossing (crossing corners document).
 
 The limits of the checks themselves are stated below.
 

@@ -159,10 +159,8 @@ against the specification's 5 mV (row model_agreement).
 .. figure:: vref_temperature.png
 
    VREF against temperature at the three corners, schematic (solid) and
-   model (dashed), drawn by ``model/plot_vref.py`` from the run named in its
-   title. That run predates the two-finger ref source and the present
-   start-up, which lower VREF by about 1.3 mV at tt and flatten the ff_hot
-   curve (table above).
+   model (dashed), drawn by ``model/plot_vref.py`` from the model bench of
+   the CI run of commit fa8e80a named in its title.
 
 The model's terms at each corner's own temperature are given below (model,
 same run). The VEB of Q1 at the core current falls by 2.08 mV/K at every
@@ -310,16 +308,10 @@ The systematic terms stay small. The corners move VREF from 597.9 to
 at each corner's own supply only, so the supply term is taken from the vref
 bench below.
 
-The model's random total agrees with the spread that the vref bench measures
-on the schematic with 30 fixed-seed samples. The runs
-``signoff sim -j 3 signoff/nerith.toml vref --corner tt --samples 30``
-(folder ``build/signoff/nerith.sim.vref``) and
-``signoff sim -j 3 --out build/signoff/nerith.sim.vref_corners signoff/nerith.toml vref --corner ss_cold,ff_hot --samples 30``
-were made on the cells of commit ce8b790, before the ref source was drawn
-with two fingers and the start-up was redrawn, and were not repeated for
-this table. Three samples gave no value, because VREF still
-moved after 40 us (tt at 1.8 V sample 25, ss_cold at 1.8 V samples 22 and
-25), so those supplies hold 29 and 28 samples. The table gives the spreads (schematic).
+The vref bench measures the spread on the schematic with 30 fixed-seed
+samples at each corner and supply, in rows vref_high and vref_low of the CI
+run (.ci/run) on a clean clone of commit fa8e80a, 2026-12-23, 15:25 to 16:00
+UTC. Every sample gave a value. The table gives the spreads (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -333,46 +325,46 @@ moved after 40 us (tt at 1.8 V sample 25, ss_cold at 1.8 V samples 22 and
      - vref_min, mean less 3 sigma (mV)
    * - tt, 1.2 V
      - 30
-     - 6.95
-     - 621.3
-     - 7.92
-     - 574.1
+     - 5.81
+     - 618.0
+     - 6.65
+     - 577.9
    * - tt, 1.8 V
-     - 29
-     - 7.04
-     - 621.9
-     - 7.82
-     - 575.0
+     - 30
+     - 5.93
+     - 618.4
+     - 6.45
+     - 579.0
    * - ss_cold, 1.2 V
      - 30
-     - 7.03
-     - 622.0
-     - 8.13
-     - 573.7
+     - 5.88
+     - 618.4
+     - 6.82
+     - 577.5
    * - ss_cold, 1.8 V
-     - 28
-     - 7.04
-     - 623.0
-     - 7.88
-     - 575.6
+     - 30
+     - 6.01
+     - 619.1
+     - 6.68
+     - 578.5
    * - ff_hot, 1.2 V
      - 30
-     - 6.84
-     - 620.5
-     - 7.88
-     - 572.8
+     - 5.73
+     - 617.5
+     - 6.65
+     - 577.3
    * - ff_hot, 1.8 V
      - 30
-     - 6.90
-     - 620.7
-     - 7.81
-     - 573.4
+     - 5.78
+     - 617.7
+     - 6.53
+     - 578.0
 
-The model's random totals are 7.9, 7.7 and 8.7 mV at 1 sigma (tt, ss_cold,
-ff_hot at their own supplies), against 6.8 to 8.1 mV measured. On those cells
-and against the specification's 570 to 630 mV, the low side is met by 2.8 to
-5.6 mV and the high side by 7.0 to 9.5 mV. The mean moves by 0.1 to 1.1 mV
-from 1.2 to 1.8 V, which is the supply term of the budget.
+The model's random totals, 7.9, 7.7 and 8.7 mV at 1 sigma (tt, ss_cold,
+ff_hot at their own supplies), lie above the 5.7 to 6.8 mV measured. Against
+the specification's 570 to 630 mV, the low side is met by 7.3 to 9.0 mV and
+the high side by 10.9 to 12.5 mV. The mean moves by at most 0.3 mV from 1.2
+to 1.8 V, which is the supply term of the budget.
 
 5 Noise
 =======
