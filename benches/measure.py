@@ -65,9 +65,10 @@ def value_at_supply(vdd, values, level):
     return values[index] + share * (values[index + 1] - values[index])
 
 
-def releases(time, vdd, vref, por_n):
-    """Count of releases, and time, VDD and VREF at the first one."""
+def releases(time, vdd, vref, por_n, start=0):
+    """Count of releases from sample start on, and time, VDD and VREF at the first one."""
     indices = release_indices(vdd, por_n)
+    indices = indices[indices >= start]
     if len(indices) == 0:
         return {"releases": 0}
     first = indices[0]
@@ -126,19 +127,6 @@ def dip_start(vdd, drop=DIP_DROP_V):
     if len(fallen) == 0:
         raise ValueError(f"VDD never falls by {drop} V from its peak")
     return fallen[0]
-
-
-def releases_after(time, vdd, vref, por_n, start):
-    """Releases from sample start on, with time, VDD and VREF at the first."""
-    indices = release_indices(vdd, por_n)
-    indices = indices[indices >= start]
-    if len(indices) == 0:
-        return {"releases": 0}
-    first = indices[0]
-    return {"releases": len(indices),
-            "release_us": time[first] * 1e6,
-            "release_vdd_v": vdd[first],
-            "vref_at_release_v": vref[first]}
 
 
 def fall_index(vdd, signal, start):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import dip_start, fall_index, fall_supply, lowest_high_supply, read_wrdata, releases_after
+from measure import dip_start, fall_index, fall_supply, lowest_high_supply, read_wrdata, releases
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
     por_n = waves["por_n"]
     start = dip_start(vdd)
 
-    figures = releases_after(time, vdd, waves["vref"], por_n, start)
+    figures = releases(time, vdd, waves["vref"], por_n, start)
     print(f"releases = {figures['releases']}")
     if figures["releases"] > 0:
         print(f"release_v = {figures['release_vdd_v']:.6g}")

@@ -123,7 +123,7 @@ xpull_deg    pull_s   vss      vss          sky130_fd_pr__res_xhigh_po  w=0.35 l
 
 * clamp at the working gate level, weak inversion, no DC current through the switches
 * Undegenerated, it gives the sources' gate drop plus their 0.1 V of
-* degeneration at about 14 times their current density, so its level moves
+* degeneration at about 7 times their current density, so its level moves
 * by n Vt ln 2 for a factor of 2 in pull. The switches carry only the gate's
 * charge. The PMOS switch is 0.42/2 um, because a 2/1 um switch leaked into
 * the released gate at 70 C and pulled VREF 4 mV low.
@@ -147,7 +147,7 @@ xarrive_bc   vdd      arrive_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * branch precharge, equal currents into Q1 and into the Q2 array until the gate has arrived
 * The Q2 array holds about 0.25 pF, which the branch current alone charges
-* in 2 to 3 us. Equal currents bring both OTA inputs to their working level
+* in 1.5 to 2 us. Equal currents bring both OTA inputs to their working level
 * together (design failure 3.11).
 xpre_on      pre_top  arrive   vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xpre_a       pre_a    kick_b   pre_top  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import supply_dip_post
-from measure import dip_start, fall_supply, lowest_high_supply, releases_after
+from measure import dip_start, fall_supply, lowest_high_supply, releases
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -76,7 +76,7 @@ def test_release_before_the_dip_is_left_out():
     time, vdd = dip()
     por_n = reset(vdd, 1.08, 1.0, 1.1)
     vref = np.where(vdd >= 1.1, 0.61, 0.45)
-    figures = releases_after(time, vdd, vref, por_n, dip_start(vdd))
+    figures = releases(time, vdd, vref, por_n, dip_start(vdd))
     assert figures["releases"] == 1
     assert figures["release_vdd_v"] == pytest.approx(1.1, abs=0.006)
     assert figures["vref_at_release_v"] == pytest.approx(0.61)
@@ -90,7 +90,7 @@ def test_second_release_counts_and_the_first_is_reported(first, second):
                     [1.65, 0.7, first, 0.3], second)
     por_n = np.where((vdd > 0.99), vdd, 0.0)
     vref = np.where(time < 6e-6, 0.58, 0.61)
-    figures = releases_after(time, vdd, vref, por_n, dip_start(vdd))
+    figures = releases(time, vdd, vref, por_n, dip_start(vdd))
     assert figures["releases"] == 2
     assert figures["release_vdd_v"] == pytest.approx(first)
     assert figures["release_us"] == pytest.approx(4.0)
@@ -101,7 +101,7 @@ def test_no_release_after_the_dip_gives_no_figure():
     time, vdd = dip()
     por_n = reset(vdd, 1.08, 1.0, 1.1)
     por_n[time > 40e-6] = 0.0
-    figures = releases_after(time, vdd, vdd * 0.4, por_n, dip_start(vdd))
+    figures = releases(time, vdd, vdd * 0.4, por_n, dip_start(vdd))
     assert figures == {"releases": 0}
 
 
