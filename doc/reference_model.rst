@@ -160,7 +160,7 @@ against the specification's 5 mV (row model_agreement).
 
    VREF against temperature at the three corners, schematic (solid) and
    model (dashed), drawn by ``model/plot_vref.py`` from the model bench of
-   the CI run of commit fa8e80a named in its title.
+   the CI run of commit 351884c named in its title.
 
 The model's terms at each corner's own temperature are given below (model,
 same run). The VEB of Q1 at the core current falls by 2.08 mV/K at every
@@ -310,7 +310,7 @@ bench below.
 
 The vref bench measures the spread on the schematic with 30 fixed-seed
 samples at each corner and supply, in rows vref_high and vref_low of the CI
-run (.ci/run) on a clean clone of commit fa8e80a, 2026-12-23, 15:25 to 16:00
+run (.ci/run) on a clean clone of commit 351884c, 2026-12-23, 16:05 to 16:33
 UTC. Every sample gave a value. The table gives the spreads (schematic).
 
 .. list-table::

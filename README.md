@@ -29,7 +29,7 @@ synchroniser, a kit clock gate and 32 kit inverters clocked at 1 MHz.
 
 <!-- results begin: written by model/results_table.py -->
 
-The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit fa8e80a on 2026-12-23, 15:25 to 16:00 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
+The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit 351884c on 2026-12-23, 16:05 to 16:33 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -83,20 +83,20 @@ Each bench's longest single run in that sign-off run, at one ngspice thread, is 
 
 | Bench | Longest run |
 |---|---|
-| clamp | 5.2 min |
-| flow | 1.3 min |
-| harvest | 2.6 min |
-| iq | 44 s |
-| limiter_loop | 5 s |
-| logic | 3 s |
+| clamp | 4.7 min |
+| flow | 50 s |
+| harvest | 2.3 min |
+| iq | 34 s |
+| limiter_loop | 3 s |
+| logic | 1 s |
 | loop | 2 s |
-| model | 1.3 min |
-| por | 25 s |
-| ref_startup | 1.1 min |
+| model | 58 s |
+| por | 19 s |
+| ref_startup | 50 s |
 | reference | 1 s |
-| startup | 30.7 min |
-| supply_dip | 17 s |
-| vref | 49 s |
+| startup | 25.3 min |
+| supply_dip | 12 s |
+| vref | 34 s |
 
 <!-- results end -->
 
