@@ -61,7 +61,8 @@ rboost_hold boost_hold xbandgap.boost_on 1e12
 * The start-up as released. Its kick also solves half-way, with READY low,
 * which the checks below refuse. Ties on kick, as in the reference bench,
 * sent the boosted point at ss_cold to zero current.
-.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={vdd} v(xbandgap.weak)=0 v(xbandgap.pull_g)=0
+.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={vdd} v(xbandgap.weak)=0 v(xbandgap.slope)=0 v(xbandgap.hold_gate)=0
+.nodeset v(xbandgap.settle)=0 v(xbandgap.settle_b)={vdd} v(xbandgap.pre_end)=0 v(xbandgap.arrived)=0
 .nodeset v(xbandgap.arrive)=0 v(xbandgap.arrive_b)={vdd} v(xbandgap.clamp)={vdd}
 
 .control

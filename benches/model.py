@@ -153,16 +153,19 @@ def ota_lines(suffix, in_a, in_b, output):
 
 
 def ota_deck(header, netlist, supply, load):
-    """The OTA alone, or loaded by the released clamp switches on its output."""
+    """The OTA alone, or loaded by the released clamp and park switches on its output."""
     lines = [preamble(f"model OTA, {load}: output against input difference and common mode", header, netlist),
              f"vsupply vdd 0 dc {supply:g}",
              "vcm in_b 0 dc 0.6",
              "vdiff in_a in_b dc 0"]
     lines += ota_lines("", "in_a", "in_b", "out")
     if load == "loaded":
-        # released switches, clamp node held at VDD by xclamp_top
+        # released switches on the gate and the output, clamp node held at
+        # VDD by xclamp_top
         lines += [mos("xclamp_p", "out", "vdd", "vdd", "vdd", ref.CLAMP_P),
-                  mos("xclamp_n", "out", "0", "vdd", "0", ref.CLAMP_N)]
+                  mos("xclamp_n", "out", "0", "vdd", "0", ref.CLAMP_N),
+                  mos("xpark_p", "vdd", "vdd", "out", "vdd", ref.PARK_P),
+                  mos("xpark_n", "vdd", "0", "out", "0", ref.PARK_N)]
     lines += [".control"]
     lines += temperature_loop([f"dc vdiff {sweep_text(*DIFF_SWEEP)} vcm {sweep_text(*CM_SWEEP)}",
                                f"wrdata ota_{load}_{{tag}}.dat v(out)"])
@@ -191,7 +194,8 @@ def hints(supply):
 .nodeset v(xpor.lower3)={supply * 10 / 42:.4g} v(xpor.lower4)={supply * 5 / 42:.4g}
 * The start-up as released. Its kick latch also solves half-way and latched
 * on (READY low, 2.7 uA at ss_cold), where gmin stepping often landed.
-.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={supply:.4g} v(xbandgap.weak)=0 v(xbandgap.pull_g)=0
+.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={supply:.4g} v(xbandgap.weak)=0 v(xbandgap.slope)=0 v(xbandgap.hold_gate)=0
+.nodeset v(xbandgap.settle)=0 v(xbandgap.settle_b)={supply:.4g} v(xbandgap.pre_end)=0 v(xbandgap.arrived)=0
 .nodeset v(xbandgap.arrive)=0 v(xbandgap.arrive_b)={supply:.4g} v(xbandgap.clamp)={supply:.4g}
 .nodeset v(xbandgap.timer)={supply:.4g} v(xbandgap.supply_ok)={supply:.4g} v(xbandgap.supply_low)=0 v(ready)={supply:.4g}
 """

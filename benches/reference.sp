@@ -41,7 +41,8 @@ xload_p  sync por_n vdd vdd sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   a
 * hints, so kick and kick_b are tied through 10 kohm to the levels their
 * inverter drives once the core runs. At the true point the ties sit within
 * millivolts of those levels, which is checked.
-.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={vdd} v(xbandgap.weak)=0 v(xbandgap.pull_g)=0
+.nodeset v(xbandgap.kick)=0 v(xbandgap.kick_b)={vdd} v(xbandgap.weak)=0 v(xbandgap.slope)=0 v(xbandgap.hold_gate)=0
+.nodeset v(xbandgap.settle)=0 v(xbandgap.settle_b)={vdd} v(xbandgap.pre_end)=0 v(xbandgap.arrived)=0
 .nodeset v(xbandgap.arrive)=0 v(xbandgap.arrive_b)={vdd} v(xbandgap.clamp)={vdd}
 rkick   xbandgap.kick   0   10k
 rkick_b xbandgap.kick_b vdd 10k

@@ -42,36 +42,20 @@ xswitch_low   lower5     release_b  VSS  VSS  sky130_fd_pr__nfet_01v8      w=1  
 * ----------------------------------------------------------------------------
 
 * 50 nA, gm/ID 22 at L 4 um
+* The tail is not boosted. A boost that followed release_b over 6 us turned
+* on only during the first microseconds after power-up and off again after
+* the release, and its tail step reached VREF through the input gate as 7 mV.
+* READY comes at least a microsecond after VDD passes 0.9 V, so on a fast
+* start the comparator has decided before the release it gates. On the
+* supply ramps of ref_startup the release still lands at 1.07 V or above.
 xbias_diode   IBIAS      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 xbias_tail    tail       IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* boost, 400 nA more until release
-* The tail runs at 450 nA while the reset is asserted, so the release on a
-* 0.6 V/us ramp lags by less than 50 ns. It drops to 50 nA once released.
-xboost1       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost2       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost3       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost4       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost5       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost6       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost7       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost8       boost      IBIAS      VSS  VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-xboost_switch tail       boost_on   boost VSS sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
-
-* boost switch drive
-* The boost follows release_b through about 6 us. The tail node moves by
-* about 80 mV when the boost changes, and its slope drives current through
-* the gate of the VREF input into the megohms behind VREF. A 100 ns step
-* lifted VREF by 16 mV and flipped the comparator back, and 3 us still moved
-* VREF by 7 to 8 mV after each release and assertion (por, every corner).
-xboost_delay  release_b  boost_on   VSS  sky130_fd_pr__res_xhigh_po  w=0.35  l=1400
-xboost_hold   boost_on   VSS             sky130_fd_pr__cap_mim_m3_1  w=17    l=17
 
 * ----------------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------------
 
-* input pair, 25 to 225 nA each, gm/ID 27 to 20, 8 um2 for about 2 mV of offset at 1 sigma
+* input pair, 25 to 50 nA each, gm/ID 27, 8 um2 for about 2 mV of offset at 1 sigma
 xpair_tap     first      tap        tail VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpair_ref     mirror     VREF       tail VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=2     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
@@ -101,10 +85,10 @@ xout_n        POR_N      release_b  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2  
 xout_p        POR_N      release_b  VDD  VDD  sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ramp holds
-* On a fast ramp below about 0.4 V every device is in weak inversion and the
-* boost delay draws on release_b, so release_b lagged VDD and POR_N rose to
-* half of VDD (ref_startup, 1 us ramp). The capacitors hold release_b at VDD
-* and POR_N at zero until the transistors take over.
+* On a fast ramp below about 0.4 V every device is in weak inversion, so
+* release_b lagged VDD and POR_N rose to half of VDD (ref_startup, 1 us
+* ramp). The capacitors hold release_b at VDD and POR_N at zero until the
+* transistors take over.
 xrelease_hold VDD        release_b       sky130_fd_pr__cap_mim_m3_1  w=6     l=6
 xpor_n_hold   POR_N      VSS             sky130_fd_pr__cap_mim_m3_1  w=4     l=4
 

@@ -43,7 +43,7 @@ The top level, ``cells/nerith.spice``, has the pins below.
      - harvested supply, 1.2 to 1.8 V in operation, to the storage capacitor and the tag's logic
    * - VREF
      - output
-     - 0.6 V reference, high impedance (2 Mohm, 30 fF filter), for gates only
+     - 0.6 V reference, high impedance (2 Mohm, 15 fF filter), for gates only
    * - POR_N
      - output
      - reset to the logic, low while asserted, CMOS on VDD

@@ -382,6 +382,11 @@ says they are from the extracted core.
    runs the bandgap's share was 1.9 to 4.0 uA, most of it the gate pull and
    the branch precharge while the kick is high, and the reset's share 1.0 to
    3.6 uA, at its release. Not fixed.
+   With the rebuilt start-up (3.27 to 3.33) and the reset's boost removed
+   (4.8) the largest share is the kick itself: the 0.8 uA hold, its
+   reference, the precharge and the slope pull's floor flow together until
+   the gate arrives, which on a slow ramp is at 0.6 to 0.8 V of VDD. The
+   ref_startup run gives 3.76 to 5.59 uA. Not fixed.
 
 3.22 Clamp node left to leakage after the kick (vref, tt, 1.8 V)
    The diode-connected clamp stayed on VDD with its node floating once its
@@ -409,6 +414,15 @@ says they are from the extracted core.
       and VREF at release after the dip was 0.539 to 0.548 V there.
    b. A 0.42/20 um pull-up on weak while the supply check is low: at
       ss_cold it held the kick on for good and POR_N was never released.
+
+   With the rebuilt start-up the reset still releases once at every floor
+   and corner, but the core left half on at a 0.7 V floor recovers through
+   the loop and overshoots, and VREF at the release is 0.674 V (tt) and
+   0.656 V (ff_hot) from 0.7 V, and 0.631 V (tt) from 0.95 V (supply_dip).
+   Not fixed. Turning the core off on a low supply needs a supply check
+   that holds below the core's floor at every corner; the present one
+   tripped at 0.97, 0.80 and below 0.6 V at ss_cold, tt and ff_hot on a
+   slowly falling supply (hand deck of the netlist before the rebuild).
 
 3.24 Gate pull against the supply's slope (ref_startup 1 us ramp, every corner)
    The gate and its clamp took their charge from a resistor pull whose
@@ -472,6 +486,74 @@ says they are from the extracted core.
    and POR_N stays low throughout, because a high VREF keeps the comparator
    from releasing. Not a row, and left as it is.
 
+3.27 The R2 node was the slow pole of the start-up (hand decks, every corner)
+   With the gate held at its working drop by an ideal source from the kick,
+   VREF came within 5% only at 3.2 to 3.5 us on the start-up VDD (design
+   review X1, X2). The R2 node held 148, 166 and 130 fF at tt, ss_cold and
+   ff_hot (AC current into vcore at the operating point), a time constant of
+   0.73, 0.94 and 0.55 us: half of R2's poly capacitance (53 fF at 0.69 um
+   wide), the vcore sense (23 fF of gate), the filter capacitor (30 fF) and
+   the reset's input. Fixed: R2 at 0.35 by 675.5 um, the sense a 3/0.5 um
+   low-threshold device and the filter capacitor 15 fF, which give 0.42,
+   0.57 and 0.31 us. The 1 MHz rejection fell from 30 to 20.8 dB at ss_cold;
+   a 30 fF filter gave 23.1 dB there but held ref_settle at 4.5 us.
+
+3.28 A rising supply skewed the loop (hand deck, 0.55 V/us ramp, every corner)
+   A steady bandgap taken from 1.1 to 1.65 V at 0.55 V/us read VREF 12 mV
+   high during the ramp and put 4 to 6 mV on the OTA inputs, because the
+   sources' drain junctions on VDD inject into both branches and branch_b's
+   impedance is about three times branch_a's. The loop cut the current, and
+   VREF fell 15 mV below its value when the ramp stopped, recovering with the
+   loop's time constant. On the start-up VDD, which rises until 2.5 to 3 us,
+   that tail reached the release. Fixed: 25 fF from VDD to branch_a, which
+   holds the gate drop within 1 mV during the ramp. The 12 mV on vcore itself
+   remains while VDD rises and ends with vcore's own time constant.
+
+3.29 The OTA's inputs disagreed at the hand-over (hand decks, every corner)
+   With the precharge ended at arrival, branch_b and the Q2 array lagged, the
+   OTA saw 20 to 150 mV at the hand-over and moved VREF by up to 0.5 V. Ending
+   the precharge later stepped the branches down by about 60 mV, and the
+   pair's gate capacitance on branch_b made it relax over about 0.5 us.
+   Switching the OTA tail off during the kick stepped both branches by 60 mV
+   through the pair's gates when it came back on. Fixed: the branches are
+   shorted while the kick is high, the OTA stays biased with its output
+   parked on the clamp node, and the hand-over connects it to the gate.
+
+3.30 A clamp fed by a Widlar pull misses by 15% (hand decks, every corner)
+   The Widlar pull varied from 1.0 to 2.2 uA with VDD and by -16% and +26%
+   at ss_cold and ff_hot at a fixed VDD, which the clamp turns into about
+   +-15% of core current (3.24). Fed by a fixed current instead, the clamp
+   gives the working current within 4% at the three corners and from 1.0 to
+   1.8 V (a deck of one source and a 50/8 um clamp). Fixed: the clamp is
+   held by 0.8 uA from a threshold over a resistor, switched by the kick, and
+   a pull from the supply's slope moves the gate there first. Two attempts
+   are withdrawn. A self-biased threshold reference stalled with its start-up
+   injector on. A sense device of 160/2 um took about a microsecond to
+   settle, so the hold rose during the kick and VREF overshot by 12% at tt;
+   it is 40/0.5 um now.
+
+3.31 Leakage into the gate and branches at 70 C (op and start-up decks, ff_hot)
+   Two first cuts pulled VREF at ff_hot: a 0.42/0.5 um PMOS clamp switch by
+   14 mV and a 1/0.5 um PMOS parking switch by 38 mV. The gate-drop copies
+   of the arrive and taper circuits conducted at the working drop and raised
+   iq to 1.44 uA. Fixed: the PMOS switches on the gate and the OTA output
+   are 0.42/2 um and the copies are switched off with the kick, and iq is
+   1.04 uA. The precharge node is also grounded between kicks, so its
+   switches see no voltage, though no shift was traced to them.
+
+3.32 The kick fired again after the hand-over (ramp deck, tt, 1 us ramp)
+   The same deck re-kicked at a 10 ns step and not at 5 ns, a second state.
+   The OTA output, open and at a rail during the kick, moved the gate by
+   0.1 V when it was connected, the core current and IBIAS fell, and weak
+   rose past the latch's threshold. Fixed: the OTA output is parked on the
+   clamp node during the kick (3.29).
+
+3.33 No restart after a dip to 0.3 V (supply_dip, ss_cold, 0.3 V floor)
+   With the weak sense on bias_n, the core came back at 13% of its current
+   (VREF 0.07 V) and stayed there, because bias_n at that current still
+   outweighed the pull-ups. Fixed: the sense is back on vcore, now 3/0.5 um,
+   and the reset releases once at every floor and corner.
+
 4 Power-on reset
 ================
 
@@ -521,6 +603,15 @@ says they are from the extracted core.
    6 mV of its working value from 0.78, 0.93 and 0.80 V of supply at tt,
    ss_cold and ff_hot, rising and falling, with at most 4.7, 4.7 and 5.6 mV
    above 0.97 V.
+
+4.8 The tail boost turned on after power-up and disturbed VREF (start-up decks, ss_cold)
+   The boost followed release_b through its 6 us RC, so after power-up it
+   turned on only over the first 6 to 8 us, and the tail node's fall of
+   70 mV moved VREF by 7 mV (kick held on, so the reference was otherwise
+   steady). On the rebuilt start-up READY comes at least a microsecond after
+   VDD passes 0.9 V, so the comparator has decided before the release it
+   gates. Fixed: the boost is removed, which also cuts 0.4 uA from the
+   start-up current and 0.27 pF from IBIAS.
 
 5 Whole circuit
 ===============
@@ -579,6 +670,15 @@ says they are from the extracted core.
    the supply, so a pull inside the 2 uA of V1 cannot place the gate before
    about a microsecond after VDD reaches 0.9 V, and VREF then takes 0.6 to
    0.9 us time constants to follow. Not fixed.
+
+5.7 Release within 4 us with the start-up of 3.27 to 3.33 (signoff sim, every corner)
+   The reset releases once at 3.22 us (tt), 3.69 us (ss_cold) and 3.06 us
+   (ff_hot), with VREF at 0.606, 0.600 and 0.606 V, VREF stays within 1.0,
+   1.4 and 1.1 mV of its operating point from 8 us, and ACT makes 8 edges
+   from 8 to 12 us at every corner (signoff sim of the start-up bench, one
+   corner a run, on the netlist before its settling delay grew by about
+   0.05 us). READY rises with the release, so ready_time is met at ff_hot
+   alone. Not fixed for ready_time.
 
 6 Model and logic
 =================

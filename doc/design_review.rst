@@ -364,3 +364,117 @@ covers it. Design failures 3.19 to 3.24 give the figures of the runs.
        OTA output opened (0.78, 0.97 and 0.57 pC at tt, ss_cold and ff_hot),
        and the pull is sized on it.
      - design failure 3.24
+
+5 Review of the rebuilt start-up
+================================
+
+The start-up of design failures 3.20 to 3.24 was read against its clean-clone
+CI run and against decks of the bandgap and reset fed with that run's VDD at
+each corner (cases X1 to X7). A fresh reading worked the budget and those
+cases by hand and in small decks of devices copied from the netlist (cases Y1
+to Y5). The start-up was then rebuilt. Design failures 3.27 to 3.33 and 4.8
+give the figures of the decks, and the README's results table those of the
+CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With the gate held ideally at its working drop, VREF came within 5%
+       only at 3.2 to 3.5 us, so no gate drive alone met 4 us.
+     - critical
+     - The budget counts the R2 node, the branch nodes and the loop as well
+       as the gate (X2, X3), and the steps overlap.
+     - release_time, ready_time
+   * - X2
+     - The R2 node charged with a time constant of about 0.9 us at ss_cold.
+     - critical
+     - R2 at 0.35 um wide, a 1.5 um2 sense on vcore and a 15 fF filter
+       capacitor: 0.42, 0.57 and 0.31 us at tt, ss_cold and ff_hot. The
+       narrower R2 adds about 0.7 mV of VREF at one sigma, inside the
+       budget; the 1 MHz rejection is 20.8 dB at ss_cold.
+     - ref_settle, vref_high, vref_low, psrr_1mhz, noise
+   * - X3
+     - The OTA's inputs were up to 87 mV apart when the gate was handed over,
+       and the precharge's end stepped them by about 50 mV.
+     - critical
+     - The branches are shorted and the OTA's output is parked on the clamp
+       node while the kick is high; the precharge ends about 0.1 us after
+       arrival and the hand-over waits about 0.4 us more.
+     - ref_settle, release_vref, ramp_vref_at_release
+   * - X4
+     - READY waited a fixed 1.9 us after a kick that itself ended late.
+     - major
+     - The kick ends about 0.5 us after the gate arrives, and the timer,
+       still a copy of the OTA current into a MOS gate, runs about 1.3 us.
+     - ready_time, release_vref, ramp_vref_at_release
+   * - X5
+     - The reset's release and its boost's end moved VREF by about 15 mV.
+     - major
+     - The reset's tail boost is removed (design failure 4.8). The release
+       step itself is inside vref_quiet and ref_settle.
+     - vref_quiet, ref_settle
+   * - X6
+     - The pull reached the gate late, because it charged the clamp node
+       too and the clamp took it once at its own level.
+     - critical
+     - A pull from the supply's slope (1 to 4 uA on a fast start), tapered
+       by a copy of the gate's drop and cut by the arrive latch, and a
+       fixed 0.8 uA hold into the clamp.
+     - release_time, startup_current
+   * - X7
+     - The start-up's steps ran one after another.
+     - major
+     - Gate pull, branch and bias precharge and the R2 node run together;
+       only the settling delay follows arrival.
+     - release_time
+   * - Y1
+     - The gate needs no displacement current while VDD rises; the first
+       reading of X6 assumed 1.1 uA.
+     - critical
+     - The displacement term is not budgeted. The gate's 0.1 pF to ground
+       does draw about 80 nA through the clamp switch, which is 8 um wide.
+     - release_vref
+   * - Y2
+     - A gate within 10% of its drop allows 0.6 to 1.45 times the working
+       current.
+     - critical
+     - The clamp is held by a fixed current and gives the working current
+       within 4% at the three corners with an ideal hold; the hold from the
+       kit's devices moves by +1% and -8% (design failure 3.30).
+     - release_vref, ramp_vref_at_release
+   * - Y3
+     - The other start-up currents leave about 0.56 uA of the 2 uA for the
+       pull on the 10 and 30 us ramps.
+     - critical
+     - The reset's boosted tail (0.4 uA) is removed and the slope pull is
+       small on slow ramps. Still above 2 uA: the hold, its reference, the
+       precharge and the slope pull's floor flow together while the kick
+       is high. Not fixed.
+     - startup_current (pending)
+   * - Y4
+     - A release that moves VREF by 15 mV fails ref_settle on the 1 us ramp
+       at ss_cold.
+     - major
+     - As X5; the release on that ramp comes at about 3.2 us.
+     - ref_settle
+   * - Y5
+     - A level test on VREF cannot place READY, and misses the half-on core
+       after a dip.
+     - major
+     - READY stays a timer after the kick. The weak sense on vcore catches
+       the core left at 13% after a dip to 0.3 V (design failure 3.33); the
+       half-on core after a dip to 0.7 V is not turned off.
+     - dip_releases, dip_vref_at_release (pending)
+
+The fix of R3 held the reset's comparator at 450 nA until release for a delay
+of at most 50 ns on a 0.6 V/us ramp. With the boost removed (X5) it runs at
+50 nA. The rebuilt READY comes at least a microsecond after VDD passes 0.9 V,
+so on the fast start the comparator has decided before the release that READY
+gates; release_vdd and ramp_release_vdd cover the release point.

@@ -30,8 +30,10 @@ each linearised at the core's own operating point:
   branch b) times the offset gain :math:`G_{os}`, about -6.7.
 - :math:`G_{os} V_{leak}`, the further offset that the released start-up
   devices on the OTA output cause by their leakage. These are the two
-  switches of the transmission gate to the clamp node (xclamp_p and
-  xclamp_n), both off, with the clamp node held at VDD.
+  switches of the transmission gate from the gate to the clamp node
+  (xclamp_p and xclamp_n) and the two that park the OTA output on the clamp
+  node during the kick (xpark_p and xpark_n), all off, with the clamp node
+  held at VDD.
 - :math:`\Delta V_{src}`, the difference of the currents of sources b and ref
   from source a at the same gate. It is set by their drain voltages and by
   the ref source's drawing, two fingers around one shared drain.
@@ -72,8 +74,8 @@ listed below.
      - gate voltage at the branch current, current of each drawing against
        drain voltage
    * - ota_bare, ota_loaded
-     - the OTA alone, and the OTA with the released clamp switches on its
-       output (clamp node at VDD, PMOS gate at VDD, NMOS gate at 0), swept in
+     - the OTA alone, and the OTA with the released clamp and park switches
+       on its output (clamp node at VDD, PMOS gates at VDD, NMOS gates at 0), swept in
        input difference and common mode
      - systematic offset and gain at the gate level, leakage offset
    * - mismatch
@@ -222,8 +224,8 @@ The source tables of the same run give the two-finger ref source 0.16 to
 0.27% less current than source a at the same gate and drain voltage, which
 accounts for most of the source term. The reset's input gate draws no DC
 current in the kit's models, so its loading term is zero. The leakage term
-matters at ff_hot alone, where the clamp switches leak into the OTA output
-near 70 C.
+matters at ff_hot alone, where the clamp and park switches leak into the OTA
+output near 70 C.
 
 4 Error budget before trim
 ==========================

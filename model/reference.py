@@ -53,7 +53,7 @@ PNP          = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 RESISTOR     = "sky130_fd_pr__res_xhigh_po"
 R1           = Resistor(w=0.35, l=1433.07)
 R0           = Resistor(w=0.69, l=275.1)
-R2           = Resistor(w=0.69, l=1578.94)
+R2           = Resistor(w=0.35, l=675.5)
 R_FILTER     = Resistor(w=0.35, l=271)
 SOURCE       = Mos("sky130_fd_pr__pfet_01v8_lvt", w=28, l=8)
 SOURCE_REF   = Mos("sky130_fd_pr__pfet_01v8_lvt", w=28, l=8, nf=2)
@@ -64,7 +64,9 @@ LOAD         = Mos("sky130_fd_pr__pfet_01v8_lvt", w=6, l=2)
 LOAD_DEGEN   = Resistor(w=0.69, l=263.11)
 RESET_INPUT  = Mos("sky130_fd_pr__nfet_01v8_lvt", w=4, l=2)    # xpair_ref of cells/por.spice
 CLAMP_P      = Mos("sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=2)
-CLAMP_N      = Mos("sky130_fd_pr__nfet_01v8_lvt", w=2, l=1)
+CLAMP_N      = Mos("sky130_fd_pr__nfet_01v8_lvt", w=8, l=0.5)
+PARK_P       = Mos("sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=2)
+PARK_N       = Mos("sky130_fd_pr__nfet_01v8_lvt", w=1, l=0.5)
 
 
 # body coefficients of the kit's res_xhigh_po, which ngspice drops
@@ -75,8 +77,11 @@ RESISTOR_TNOM     = 25.0
 
 
 def sheet_resistance(resistance, size):
-    """Body sheet resistance of a long res_xhigh_po from its value."""
-    return resistance * (size.w - 0.056) / (size.l - 0.0592)
+    """Body sheet resistance of a long res_xhigh_po from its value.
+
+    Below 0.69 um the kit narrows the width by a further 0.0672 um per um."""
+    width = size.w - 0.056 - 0.0672 * max(0.69 - size.w, 0.0)
+    return resistance * width / (size.l - 0.0592)
 
 
 def resistor_temperature_factor(celsius, sheet):
@@ -287,7 +292,8 @@ NOISE_GROUPS = (
     ("ota_pair",  ("xpair_", "xtail")),
     ("ota_load",  ("xload_", "xdegen_mirror", "xdegen_out")),
     ("resistors", ("xr1_", "xr0", "xr2", "xfilter_")),
-    ("start_up",  ("xkick_", "xpull", "xpull_", "xclamp", "xclamp_", "xarrive_", "xpre_")),
+    ("start_up",  ("xkick_", "xpull", "xclamp", "xclamp_", "xarrive_", "xarrived_", "xpre_", "xhold",
+                   "xhold_", "xslope_", "xcopy_", "xtaper", "xtaper_", "xshort_", "xpark_", "xsettle_")),
 )
 
 

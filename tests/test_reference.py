@@ -107,6 +107,13 @@ def test_kit_resistor_coefficient_at_2000_ohm_per_square():
     assert ref.sheet_resistance(4.98088e6, ref.R2) == pytest.approx(2000, rel=0.01)
 
 
+def test_sheet_resistance_narrows_only_below_0p69_um():
+    wide = ref.Resistor(w=0.69, l=1000.0592)
+    narrow = ref.Resistor(w=0.35, l=1000.0592)
+    assert ref.sheet_resistance(2000 * 1000 / 0.634, wide) == pytest.approx(2000, rel=1e-9)
+    assert ref.sheet_resistance(2000 * 1000 / (0.294 - 0.0672 * 0.34), narrow) == pytest.approx(2000, rel=1e-9)
+
+
 def test_equal_resistor_change_moves_vref_through_veb1_alone():
     pnp = ideal_pnp()
     cold = ref.banba_core(pnp, R1_OHM, R0_OHM, R2_OHM)
@@ -197,7 +204,8 @@ def test_device_geometry_reads_like_the_netlist():
     assert ref.SOURCE.geometry() == "w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58"
     assert ref.SOURCE_REF.geometry() == "w=28 l=8 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16"
     assert ref.CLAMP_P.geometry() == "w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-    assert ref.CLAMP_N.geometry() == "w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    assert ref.CLAMP_N.geometry() == "w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+    assert ref.PARK_N.geometry() == "w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"
     four = ref.Mos("sky130_fd_pr__pfet_01v8_lvt", w=4, l=1, nf=4)
     assert four.geometry() == "w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74"
 
@@ -219,13 +227,15 @@ def test_source_deck_sweeps_both_drawings_on_one_gate():
     assert all(line.endswith("i(vsense_a) i(vsense_ref)") for line in writes)
 
 
-def test_loaded_ota_holds_the_released_clamp_switches_alone():
+def test_loaded_ota_holds_the_released_clamp_and_park_switches_alone():
     bare = device_lines(bench.ota_deck("header.spice", "cells.spice", 1.5, "bare"))
     loaded = device_lines(bench.ota_deck("header.spice", "cells.spice", 1.5, "loaded"))
     assert loaded[:len(bare)] == bare
     assert loaded[len(bare):] == [
         "xclamp_p out vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "xclamp_n out 0 vdd 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+        "xclamp_n out 0 vdd 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "xpark_p vdd vdd out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        "xpark_n vdd 0 out 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
 
 
 def write_sources(folder, gate, ref_share, columns=2):
@@ -270,7 +280,8 @@ def test_noise_groups_follow_the_instance_names():
     assert ref.noise_group(("xbandgap", "xpair_a")) == "ota_pair"
     assert ref.noise_group(("xbandgap", "xsource_ref")) == "sources"
     assert ref.noise_group(("xbandgap", "xsource_bias")) == "bias_and_ready"
-    for device in ("xclamp", "xclamp_top", "xclamp_p", "xpull", "xpull_feed", "xarrive_hold", "xpre_on"):
+    for device in ("xclamp", "xclamp_top", "xclamp_p", "xpull", "xhold", "xhold_sense", "xslope_cap",
+                   "xtaper", "xshort_n", "xpark_p", "xsettle_res", "xarrived_n", "xarrive_hold", "xpre_on"):
         assert ref.noise_group(("xbandgap", device)) == "start_up"
     assert ref.noise_group(("xbandgap", "xready_p")) == "bias_and_ready"
     assert ref.noise_group(("xpor", "xpair_ref")) == "outside"
