@@ -380,10 +380,19 @@ def read_sweep(path, celsius):
             "ready": values[:, 2], "vdd": values[:, 3]}
 
 
+VREF_WINDOW = (0.3, 0.9)
+
+
 def valid_points(points):
-    """A false operating point shows as a supply current far from the budget, or READY low."""
+    """A false operating point shows as a supply current far from the budget,
+    READY low, or VREF far outside its range.
+
+    The last catches a point of the down sweep at tt and 0 C with the gate at
+    zero, branch_b at -0.29 V and VREF at 1.28 V, which drew 2.2 uA with READY
+    high."""
     return ((points["supply_ua"] >= 0.2) & (points["supply_ua"] <= 10)
-            & (points["ready"] >= 0.9 * points["vdd"]))
+            & (points["ready"] >= 0.9 * points["vdd"])
+            & (points["vref"] >= VREF_WINDOW[0]) & (points["vref"] <= VREF_WINDOW[1]))
 
 
 def merge_sweeps(up, down, temperatures, tolerance=1e-4):

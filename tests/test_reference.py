@@ -320,6 +320,13 @@ UP   = np.array([0.0, 1.0, 2.0])
 DOWN = UP[::-1]
 
 
+def test_a_point_with_vref_out_of_range_is_false_on_either_side():
+    points = {"supply_ua": np.array([1.0, 2.2, 1.0, 1.0]),
+              "ready": np.full(4, 1.5), "vdd": np.full(4, 1.5),
+              "vref": np.array([0.6, 1.28, 0.2, 0.899])}
+    assert list(bench.valid_points(points)) == [True, False, False, True]
+
+
 def test_sweeps_merge_around_a_false_point():
     up = bench.read_sweep(CASES / "model_sweep_up.dat", UP)
     down = bench.read_sweep(CASES / "model_sweep_down.dat", DOWN)
