@@ -57,13 +57,13 @@ xr1_a  branch_a vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=1433.07
 xr1_b  branch_b vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=1433.07
 xr0    branch_b emitter_b vss sky130_fd_pr__res_xhigh_po w=0.69 l=275.1
 * R2 at the narrowest width puts a fifth of the poly capacitance of a
-* 0.69 um resistor on vcore (design review X2). Its mismatch adds about
-* 0.7 mV of VREF at one sigma.
+* 0.69 um resistor on vcore (design review X2). Its mismatch, 0.37% at one
+* sigma, adds about 2 mV of VREF at one sigma.
 xr2    vcore    vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=675.5
 
 * output filter, 2 Mohm and 15 fF
 * It carries no DC current. Together with the narrow R2 and a sense device
-* of 1.5 um2, it leaves vcore a time constant of 0.42, 0.57 and 0.31 us at
+* of 1.5 um2, it leaves vcore a time constant of 0.36, 0.46 and 0.27 us at
 * tt, ss_cold and ff_hot. Twice the capacitor gave 2.3 dB more rejection at
 * 1 MHz but held ref_settle past 4 us at ss_cold.
 xfilter_res vcore vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=271
@@ -78,7 +78,7 @@ xtail tail vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=117.2
 
 * tail boost, about 95 nA more until the timer is half-way
 * The boost is kept small because the loop's second pole, at the branch nodes,
-* does not move with it. It moves VREF by 2 mV at most.
+* does not move with it. It moves VREF up by 1.7 to 2.2 mV while it lasts.
 xbias_diode   bias_n bias_n   vss   vss sky130_fd_pr__nfet_01v8     w=0.5  l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xboost        boost  bias_n   vss   vss sky130_fd_pr__nfet_01v8     w=2    l=2 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xboost_switch tail   boost_on boost vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -109,7 +109,7 @@ xpark_p clamp   kick_b  ota_out  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad
 * Start-up
 * ----------------------------------------------------------------------------
 
-* core off, weak high while VREF is below about 0.4 V
+* core off, weak high while vcore is below about 0.45 V
 * The pull-ups are gated by IBIAS, strong with the core off and a few tens of
 * nA once it runs. The sense is a 3/0.5 um low-threshold device, 1.5 um2 of
 * gate on vcore against the 4 um2 of the former one. A sense on bias_n

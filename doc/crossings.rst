@@ -21,8 +21,12 @@ the extracted multiplier, and each log is kept under build/crossings/. The
 runs were made in two parts on 2026-12-23: harvest and limiter_loop from
 01:29 UTC on the netlists of commit 79acbd9 (recorded at commit 128ce8c,
 whose cells are the same and whose layout script draws the same GDS), and
-reference, vref and por from 15:25 UTC at commit fa8e80a, on the bandgap of
-its rebuilt start-up.
+reference, vref and por by ``make crossings`` from 02:30 UTC on 2026-12-24 at
+commit 230234e, on the bandgap of its second rebuilt start-up and the reset
+without its tail boost. In that run limiter_loop gave the same figures as
+the earlier one, to the digits below, and harvest gave none, because its
+clone held no drawn multiplier; the multiplier is unchanged since the
+earlier run, whose harvest figures stand below.
 
 The configuration crossings/nerith.toml includes the sign-off configuration,
 and through it the locked limits, so every row is the specification's own and
@@ -137,16 +141,16 @@ attempts are recorded in nerith design failures, 2.9.
 3 Reference
 ===========
 
-The reference meets psrr_dc and psrr_1mhz at four crossings. At
-ss_cold_low_rc the reference bench found no true operating point (supply
-current outside 0.2 to 10 uA), so that run gave no figure. The bandgap's
-kick latch also solves half-way or at zero current in DC (nerith design
-failures, 3.25), and the bench's hints and ties do not reach the true point
-there. The table gives the figures of the reference bench and, from the vref
-bench run without mismatch samples, the VREF range over 0 to 70 C, which is
-reached by supply ramps and so has a value at every crossing. The vref rows
-are stated with 30 samples at the sign-off corners, so these VREF figures
-judge no row. The noise is from .noise and is printed only.
+The reference meets psrr_dc at every crossing and psrr_1mhz at four. At
+ss_cold_low_rc it gives 17.3 dB at 1 MHz against 20 dB, because the low
+resistors lower the output filter's 2 Mohm and the supply reaches VREF
+through the output source's drain junction (nerith design failures, 3.27).
+That crossing found no true operating point before the start-up was rebuilt.
+The table gives the figures of the reference bench and, from the vref bench
+run without mismatch samples, the VREF range over 0 to 70 C, which is reached
+by supply ramps. The vref rows are stated with 30 samples at the sign-off
+corners, so these VREF figures judge no row. The noise is from .noise and is
+printed only.
 
 .. list-table::
    :header-rows: 1
@@ -159,35 +163,35 @@ judge no row. The noise is from .noise and is printed only.
      - vref_min (V)
      - vref_max (V)
    * - ss_cold_low_rc
-     - no value
-     - no value
-     - no value
-     - 0.5962
-     - 0.5984
+     - 62.2
+     - 17.3
+     - 674
+     - 0.5964
+     - 0.5986
    * - ss_cold_high_supply
      - 84.8
-     - 48.5
-     - 563
-     - 0.5990
-     - 0.6003
+     - 25.0
+     - 654
+     - 0.5987
+     - 0.6002
    * - ff_hot_low_supply
-     - 61.4
-     - 45.6
-     - 626
-     - 0.5992
-     - 0.6015
+     - 61.2
+     - 25.2
+     - 710
+     - 0.5985
+     - 0.6016
    * - tt_cold
      - 80.5
-     - 33.5
-     - 593
-     - 0.5984
-     - 0.5999
+     - 22.7
+     - 686
+     - 0.5985
+     - 0.6001
    * - tt_hot
-     - 64.4
-     - 43.4
-     - 621
-     - 0.5984
-     - 0.5999
+     - 64.3
+     - 26.4
+     - 698
+     - 0.5985
+     - 0.6001
 
 The tt_cold and tt_hot vref runs are the same deck, because the bench sweeps
 temperature itself.
@@ -209,33 +213,33 @@ row at every crossing. The table gives the figures of the por sweep.
      - releases
      - vref_at_0v99_v
    * - ss_cold_low_rc
-     - 1.070
+     - 1.076
      - 1.002
-     - 68.3
+     - 74.5
      - 2
-     - 0.604
+     - 0.597
    * - ss_cold_high_supply
-     - 1.074
+     - 1.081
      - 1.004
-     - 69.7
+     - 77.0
      - 2
-     - 0.605
+     - 0.599
    * - ff_hot_low_supply
-     - 1.084
-     - 1.016
-     - 67.5
+     - 1.095
+     - 1.014
+     - 80.8
      - 2
      - 0.599
    * - tt_cold
-     - 1.076
+     - 1.083
      - 1.006
-     - 69.3
+     - 76.5
      - 2
      - 0.601
    * - tt_hot
-     - 1.076
+     - 1.086
      - 1.007
-     - 69.1
+     - 79.1
      - 2
      - 0.598
 

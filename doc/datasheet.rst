@@ -85,7 +85,7 @@ The figures of section 4 hold under the conditions below.
 
 .. characteristics begin: written by model/datasheet.py
 
-The table below was written by model/datasheet.py from the CI run (.ci/run) on a clean clone of commit 351884c on 2026-12-23, 16:05 to 16:33 UTC, whose verdict was SIGNOFF OPEN. Each row is judged at tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors) unless it shows one corner. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given, and a dash means no value. The source column says whether a figure comes from the model, the schematic, the extracted layout, the RTL or the routed layout. A pending row is not met yet and is listed in section 7.
+The table below was written by model/datasheet.py from the CI run (.ci/run) on a clean clone of commit 230234e on 2026-12-24, 02:20 to 03:00 UTC, whose verdict was SIGNOFF OPEN. Each row is judged at tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors) unless it shows one corner. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given, and a dash means no value. The source column says whether a figure comes from the model, the schematic, the extracted layout, the RTL or the routed layout. A pending row is not met yet and is listed in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +121,9 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - Highest VDD at 0 dBm available with no load
      - at most 1.9
      - V
-     - 1.701
-     - 1.766
-     - 1.607
+     - 1.696
+     - 1.767
+     - 1.595
      - schematic
      - pass
    * - limiter_phase_margin
@@ -166,52 +166,52 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - Reset release time from zero at -10 dBm
      - at most 4
      - us
-     - 5.591
-     - 7.729
-     - 4.352
+     - 3.27
+     - 3.783
+     - 3.062
      - schematic
-     - pending
+     - pass
    * - vref_quiet
      - VREF departure from its operating point from 8 us on, logic switching
      - at most 6
      - mV
-     - 3.891
-     - 11.28
-     - 1.393
+     - 1
+     - 1.463
+     - 1.082
      - schematic
-     - pending
+     - pass
    * - vref_high
      - Highest VREF over 0 to 70 C, mean plus 3 sigma, untrimmed
      - at most 0.63
      - V
-     - 0.5829 to 0.6184
-     - 0.583 to 0.6191
-     - 0.583 to 0.6177
+     - 0.5772 to 0.6247
+     - 0.5768 to 0.6256
+     - 0.5778 to 0.6232
      - schematic
      - pass
    * - vref_low
      - Lowest VREF over 0 to 70 C, mean minus 3 sigma, untrimmed
      - at least 0.57
      - V
-     - 0.5779 to 0.6178
-     - 0.5775 to 0.6186
-     - 0.5773 to 0.6172
+     - 0.5746 to 0.6214
+     - 0.5739 to 0.6222
+     - 0.5733 to 0.6207
      - schematic
      - pass
    * - psrr_dc
      - Reference PSRR at DC
      - at least 40
      - dB
-     - 73.98
+     - 73.92
      - 59.41
-     - 66.25
+     - 65.92
      - schematic
      - pass
    * - psrr_dc_stretch
      - Reference PSRR at DC, typical
      - at least 50
      - dB
-     - 73.98
+     - 73.92
      - -
      - -
      - schematic
@@ -220,63 +220,63 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - Reference PSRR at 1 MHz
      - at least 20
      - dB
-     - 36.51
-     - 30.02
-     - 45.16
+     - 24
+     - 20.72
+     - 23.97
      - schematic
      - pass
    * - noise
      - VREF output noise, 10 Hz to 10 MHz, from .noise
      - printed only
      - uV
-     - 604.3
-     - 564.1
-     - 648
+     - 690
+     - 654.7
+     - 731.8
      - schematic
      - stretch
    * - phase_margin
      - Phase margin of the bandgap loop
      - at least 45
      - deg
-     - 57.77
-     - 51.75
-     - 66.9
+     - 61.55
+     - 56.08
+     - 69.65
      - schematic
      - pass
    * - ref_startup
      - VREF after a supply ramp from zero in 1 us and in 100 us
      - 0.57 to 0.63
      - V
-     - 0.5998
-     - 0.6002
-     - 0.5979
+     - 0.6
+     - 0.6003
+     - 0.5974
      - schematic
      - pass
    * - model_agreement
      - Largest model-to-transistor VREF difference over 0 to 70 C
      - at most 5
      - mV
-     - 0.0351
-     - 0.05157
-     - 0.04724
+     - 0.0342
+     - 0.05155
+     - 0.05629
      - model against schematic
      - pass
    * - por_release
      - VDD at reset release, rising supply
      - 0.99 to 1.17
      - V
-     - 1.076
-     - 1.074
-     - 1.079
+     - 1.085
+     - 1.081
+     - 1.09
      - schematic
      - pass
    * - por_hysteresis
      - Reset hysteresis referred to VDD
      - at least 50
      - mV
-     - 69.66
-     - 69.66
-     - 67.28
+     - 78.29
+     - 77.04
+     - 78.48
      - schematic
      - pass
    * - iq
@@ -337,27 +337,27 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VDD at the first reset release from zero at -10 dBm
      - at least 0.99
      - V
-     - 1.637
-     - 1.721
-     - 1.52
+     - 1.642
+     - 1.714
+     - 1.531
      - schematic
      - pass
    * - release_vref
      - VREF at the first reset release from zero at -10 dBm
      - 0.57 to 0.63
      - V
-     - 0.5852
-     - 0.5869
-     - 0.5867
+     - 0.6057
+     - 0.6008
+     - 0.6062
      - schematic
      - pass
    * - ready_time
      - READY rising from zero at -10 dBm
      - at most 3.2
      - us
-     - 5.585
-     - 7.722
-     - 4.348
+     - 3.265
+     - 3.776
+     - 3.058
      - schematic
      - pending
    * - logic_edges
@@ -365,10 +365,10 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - 8
      -  
      - 8
-     - 4
+     - 8
      - 8
      - schematic
-     - pending
+     - pass
    * - por_releases
      - Releases over a supply swept up, down to zero and up again
      - 2
@@ -418,9 +418,9 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VDD at reset release on supply ramps
      - at least 0.99
      - V
-     - 1.08 to 1.5
-     - 1.079 to 1.2
-     - 1.082 to 1.8
+     - 1.094 to 1.5
+     - 1.09 to 1.2
+     - 1.068 to 1.8
      - schematic
      - pass
    * - ramp_releases
@@ -436,36 +436,36 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VREF when VDD first passes 0.99 V on the slow supply sweep
      - 0.57 to 0.63
      - V
-     - 0.5999
-     - 0.6054
-     - 0.5973
+     - 0.6003
+     - 0.5988
+     - 0.597
      - schematic
      - pass
    * - ref_settle
      - Last time VREF is more than 6 mV from its final value, 1 us supply ramp
      - at most 4
      - us
-     - 5.693
-     - 8.736
-     - 4.828
+     - 2.756
+     - 3.805
+     - 3.069
      - schematic
-     - pending
+     - pass
    * - ramp_vref_at_release
      - VREF at reset release on supply ramps
      - 0.57 to 0.63
      - V
-     - 0.5839 to 0.6161
-     - 0.5828 to 0.6023
-     - 0.5895 to 0.6008
+     - 0.6027 to 0.6125
+     - 0.5906 to 0.6038
+     - 0.5778 to 0.6293
      - schematic
      - pass
    * - startup_current
      - Largest supply current of bandgap and reset, averaged over 0.2 us, on supply ramps
      - at most 2
      - uA
-     - 2.555 to 4.223
-     - 2.18 to 2.93
-     - 4.334 to 4.434
+     - 3.757 to 3.885
+     - 5.218 to 5.589
+     - 4.573 to 4.59
      - schematic
      - pending
    * - dip_releases
@@ -481,27 +481,27 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - VDD at the first reset release on the return from a supply dip
      - at least 0.99
      - V
-     - 1.12 to 1.636
-     - 1.638 to 1.639
-     - 1.115 to 1.633
+     - 1.189 to 1.637
+     - 1.639
+     - 1.179 to 1.633
      - schematic
      - pass
    * - dip_vref_at_release
      - VREF at the first reset release on the return from a supply dip
      - 0.57 to 0.63
      - V
-     - 0.5896 to 0.6128
-     - 0.5451 to 0.589
-     - 0.5868 to 0.6324
+     - 0.6046 to 0.6743
+     - 0.595 to 0.6118
+     - 0.5769 to 0.6559
      - schematic
      - pending
    * - dip_por_low
      - Lowest VDD above 0.4 V with POR_N high, from the reset's assertion in a supply dip on
      - at least 0.99
      - V
-     - 1.12 to 1.636
-     - 1.638 to 1.639
-     - 1.115 to 1.633
+     - 1.189 to 1.637
+     - 1.639
+     - 1.179 to 1.631
      - schematic
      - pass
 
@@ -570,7 +570,7 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
 VREF is untrimmed. The model of the reference (``model/reference.py``)
 states it from the Banba equations with parameters taken from simulations of
 the bandgap's own devices at the same corner, and it agrees with the
-schematic within 0.052 mV over 0 to 70 C at every corner (model bench of
+schematic within 0.057 mV over 0 to 70 C at every corner (model bench of
 the run named in section 4, row model_agreement). The reference model document gives the
 model, its parameters and the runs in full.
 
@@ -590,9 +590,9 @@ samples of each device, times their gains at VREF.
      - 1.3
      - 1.8
    * - Resistor ratio
-     - 5.4
-     - 5.3
-     - 5.7
+     - 8.0
+     - 7.9
+     - 8.2
    * - OTA offset
      - 18.6
      - 17.5
@@ -602,26 +602,26 @@ samples of each device, times their gains at VREF.
      - 14.0
      - 13.3
    * - Root sum of squares
+     - 24.5
      - 23.8
-     - 23.1
-     - 26.1
+     - 26.8
 
-The vref bench measures 5.7 to 6.8 mV at 1 sigma on the schematic (30
+The vref bench measures 7.5 to 8.1 mV at 1 sigma on the schematic (30
 fixed-seed samples at each corner and supply, rows vref_high and vref_low of
-the run named in section 4), against the model's 7.7 to 8.7 mV. The mean
-less 3 sigma is 577.3 to 579.0 mV and the mean plus 3 sigma 617.5 to
-619.1 mV, inside the specified 570 to 630 mV. The OTA's input offset is the
-largest term.
+the run named in section 4), against the model's 7.9 to 8.9 mV. The mean
+less 3 sigma is 573.3 to 575.2 mV and the mean plus 3 sigma 623.0 to
+625.6 mV, inside the specified 570 to 630 mV by 3.3 mV at the closest. The
+OTA's input offset is the largest term, and R2, narrowed to 0.35 um for the
+start-up, raises the resistor ratio term above its allowance.
 
-VREF noise from 10 Hz to 10 MHz is 604.3 uV rms at tt (reference bench, and
+VREF noise from 10 Hz to 10 MHz is 690.0 uV rms at tt (reference bench, and
 ``.noise`` of the model bench, schematic, run named in section 4). It is an
-estimate from ``.noise``. The OTA input pair (402.9 uV) and the pnps
-(365.7 uV, mostly flicker) dominate. It was 532 uV before the output
-filter capacitor went from 0.1 pF to 30 fF and the start-up was rebuilt, in
-one change. The kit's res_xhigh_po makes no
-body noise in ngspice, so the resistors add only 5.4 uV there. Thermal noise
-of resistors of the same values would bring the total to an estimated
-750 uV at tt, R0 being the largest share (model estimate, same run).
+estimate from ``.noise``. The OTA input pair (444.2 uV) and the pnps
+(385.2 uV) dominate. It was 604 uV with a 30 fF output filter capacitor and
+the wider R2 of the previous start-up. The kit's res_xhigh_po makes no body
+noise in ngspice, so the resistors add only 5.9 uV there. Thermal noise of
+resistors of the same values would bring the total to an estimated 853 uV at
+tt, R0 being the largest share (model estimate, same run).
 
 7 Open items
 ============
@@ -634,18 +634,14 @@ figures are in the table of section 4.
 
    * - Row
      - State
-   * - release_time, ready_time
-     - The reset releases after the 4 us limit (and READY rises after 3.2 us) at every corner, because VREF starts only when VDD is near 1.3 to 1.7 V. The gate and clamp need about 1 pC, which the start-up's pull, held inside 2 uA, moves in about a microsecond once VDD allows.
-   * - ref_settle, vref_quiet
-     - VREF settles late on the 1 us ramp, and at ss_cold it is still more than 6 mV from its operating point after 8 us in the start-up run.
-   * - logic_edges
-     - With the late release at ss_cold, ACT makes fewer than 8 edges from 8 to 12 us.
+   * - ready_time
+     - READY rises at 3.27 us (tt) and 3.78 us (ss_cold) against 3.2 us, and at 3.06 us at ff_hot. The reset itself releases within 4 us at every corner.
    * - startup_current
-     - Bandgap and reset draw 2.2 to 4.4 uA averaged over 0.2 us on the 10 and 30 us ramps, against 2 uA.
+     - Bandgap and reset draw 3.8 to 5.6 uA averaged over 0.2 us on the 10 and 30 us ramps, against 2 uA, while the kick holds the gate with its 0.8 uA hold, the hold's reference, the precharge and the slope pull's floor.
    * - dip_vref_at_release
-     - After a dip to 0.7 V the reset releases once, but with VREF at 0.545 V (ss_cold) and 0.632 V (ff_hot).
-   * - shunt_high at the crossing corners
-     - The limiter sinks 1.41 uA at ss_cold with low resistors and capacitors, against 25 uA, and the reference bench finds no true operating point at that crossing (crossing corners document).
+     - After a dip to 0.7 V the core is left half on and the reset releases once, but with VREF at 0.674 V (tt) and 0.656 V (ff_hot), and at 0.631 V after a dip to 0.95 V at tt.
+   * - shunt_high and psrr_1mhz at the crossing corners
+     - At ss_cold with low resistors and capacitors the limiter sinks 1.41 uA at 1.75 V, against 25 uA, and the reference's rejection at 1 MHz is 17.3 dB, against 20 dB (crossing corners document).
 
 The limits of the checks themselves are stated below.
 

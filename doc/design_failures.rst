@@ -494,8 +494,8 @@ says they are from the extracted core.
    0.73, 0.94 and 0.55 us: half of R2's poly capacitance (53 fF at 0.69 um
    wide), the vcore sense (23 fF of gate), the filter capacitor (30 fF) and
    the reset's input. Fixed: R2 at 0.35 by 675.5 um, the sense a 3/0.5 um
-   low-threshold device and the filter capacitor 15 fF, which give 0.42,
-   0.57 and 0.31 us. The 1 MHz rejection fell from 30 to 20.8 dB at ss_cold;
+   low-threshold device and the filter capacitor 15 fF, which give 0.36,
+   0.46 and 0.27 us. The 1 MHz rejection fell from 30 to 20.7 dB at ss_cold;
    a 30 fF filter gave 23.1 dB there but held ref_settle at 4.5 us.
 
 3.28 A rising supply skewed the loop (hand deck, 0.55 V/us ramp, every corner)
@@ -553,6 +553,14 @@ says they are from the extracted core.
    (VREF 0.07 V) and stayed there, because bias_n at that current still
    outweighed the pull-ups. Fixed: the sense is back on vcore, now 3/0.5 um,
    and the reset releases once at every floor and corner.
+
+3.34 The hold's supply node solved above VDD (vref, ff_hot, 1.2 V, one sample)
+   Between kicks the hold's supply node was left floating between two
+   res_xhigh_po. At 50 C one mismatch sample's transient jumped to a point
+   where VDD sat 14 mV above its source and 1.4 mA flowed back into the
+   supply through the switch's drain junction, and the bench refused the
+   run. Fixed: the node is grounded between kicks, as the precharge node is.
+   All 180 runs of the vref bench then gave a value.
 
 4 Power-on reset
 ================
@@ -671,14 +679,13 @@ says they are from the extracted core.
    about a microsecond after VDD reaches 0.9 V, and VREF then takes 0.6 to
    0.9 us time constants to follow. Not fixed.
 
-5.7 Release within 4 us with the start-up of 3.27 to 3.33 (signoff sim, every corner)
-   The reset releases once at 3.22 us (tt), 3.69 us (ss_cold) and 3.06 us
-   (ff_hot), with VREF at 0.606, 0.600 and 0.606 V, VREF stays within 1.0,
-   1.4 and 1.1 mV of its operating point from 8 us, and ACT makes 8 edges
-   from 8 to 12 us at every corner (signoff sim of the start-up bench, one
-   corner a run, on the netlist before its settling delay grew by about
-   0.05 us). READY rises with the release, so ready_time is met at ff_hot
-   alone. Not fixed for ready_time.
+5.7 Release within 4 us with the start-up of 3.27 to 3.34 (CI run of commit 230234e, every corner)
+   The reset releases once at 3.27 us (tt), 3.78 us (ss_cold) and 3.06 us
+   (ff_hot), with VREF at 0.606, 0.601 and 0.606 V, VREF stays within 1.0,
+   1.5 and 1.1 mV of its operating point from 8 us, and ACT makes 8 edges
+   from 8 to 12 us at every corner. READY rises with the release, so
+   ready_time is met at ff_hot alone. Not fixed for ready_time. The start-up
+   run takes 33 minutes at one thread, so the CI run took 40 minutes.
 
 6 Model and logic
 =================
@@ -720,3 +727,10 @@ says they are from the extracted core.
    corners together, which cannot fill slack_slow and slack_fast. Fixed: a
    script after the final report writes each corner's worst setup and hold
    slack, which the flow bench reads.
+
+6.6 A false point with READY high in the model's temperature sweep (model, tt)
+   With the rebuilt start-up the down sweep at tt landed at 0 C on a point
+   with the gate at zero, branch_b at -0.29 V and VREF at 1.28 V, drawing
+   2.2 uA with READY high, so the current and READY tests took it as true
+   and the two sweeps disagreed. Fixed in the bench: a point with VREF
+   outside 0.3 to 0.9 V is refused too, and the up sweep's point is taken.

@@ -396,9 +396,10 @@ CI run.
      - The R2 node charged with a time constant of about 0.9 us at ss_cold.
      - critical
      - R2 at 0.35 um wide, a 1.5 um2 sense on vcore and a 15 fF filter
-       capacitor: 0.42, 0.57 and 0.31 us at tt, ss_cold and ff_hot. The
-       narrower R2 adds about 0.7 mV of VREF at one sigma, inside the
-       budget; the 1 MHz rejection is 20.8 dB at ss_cold.
+       capacitor: 0.36, 0.46 and 0.27 us at tt, ss_cold and ff_hot. The
+       narrower R2 adds about 2 mV of VREF at one sigma, above the ratio
+       allowance but with vref_high and vref_low still met; the 1 MHz
+       rejection is 20.7 dB at ss_cold.
      - ref_settle, vref_high, vref_low, psrr_1mhz, noise
    * - X3
      - The OTA's inputs were up to 87 mV apart when the gate was handed over,
@@ -406,13 +407,14 @@ CI run.
      - critical
      - The branches are shorted and the OTA's output is parked on the clamp
        node while the kick is high; the precharge ends about 0.1 us after
-       arrival and the hand-over waits about 0.4 us more.
+       arrival and the hand-over comes 0.4 to 0.7 us after arrival.
      - ref_settle, release_vref, ramp_vref_at_release
    * - X4
      - READY waited a fixed 1.9 us after a kick that itself ended late.
      - major
-     - The kick ends about 0.5 us after the gate arrives, and the timer,
-       still a copy of the OTA current into a MOS gate, runs about 1.3 us.
+     - The kick ends 0.4 to 0.7 us after the gate arrives, and the timer,
+       still a copy of the OTA current into a MOS gate, runs about 1.3 us
+       (decks of the bandgap and reset on the start-up VDD).
      - ready_time, release_vref, ramp_vref_at_release
    * - X5
      - The reset's release and its boost's end moved VREF by about 15 mV.

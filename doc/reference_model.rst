@@ -120,9 +120,10 @@ coefficient would change.
 3 Agreement with the bandgap
 ============================
 
-Every figure in this section comes from the run
-``signoff sim -j 1 signoff/nerith.toml model --corner tt,ss_cold,ff_hot``
-(folder ``build/signoff/nerith.sim.model``) at commit 3f77b0d. The model agrees with the schematic within 0.06 mV at every corner,
+Every figure in this section comes from the model bench of the CI run
+(.ci/run) on a clean clone of commit 230234e, 2026-12-24, 02:20 to 03:00 UTC
+(folder ``build/signoff/nerith/spec/model``). The model agrees with the
+schematic within 0.06 mV at every corner,
 against the specification's 5 mV (row model_agreement).
 
 .. list-table::
@@ -134,35 +135,35 @@ against the specification's 5 mV (row model_agreement).
      - ss_cold (0 C)
      - ff_hot (70 C)
    * - agreement_mv, largest over 0 to 70 C
-     - 0.035
+     - 0.034
      - 0.052
-     - 0.047
+     - 0.056
    * - VREF at the corner, schematic (mV)
-     - 599.83
-     - 600.16
-     - 597.88
+     - 599.99
+     - 600.32
+     - 597.40
    * - VREF at the corner, model (mV)
-     - 599.83
-     - 600.20
-     - 597.84
+     - 599.99
+     - 600.36
+     - 597.36
    * - VREF span over 0 to 70 C, schematic (mV)
-     - 1.58
+     - 1.64
      - 2.11
-     - 1.92
+     - 2.54
    * - VREF span over 0 to 70 C, model (mV)
-     - 1.59
+     - 1.65
      - 2.15
-     - 1.92
+     - 2.55
    * - Span with the kit's resistor coefficient, model estimate (mV)
-     - 0.81
+     - 0.79
      - 0.32
-     - 0.89
+     - 1.24
 
 .. figure:: vref_temperature.png
 
    VREF against temperature at the three corners, schematic (solid) and
    model (dashed), drawn by ``model/plot_vref.py`` from the model bench of
-   the CI run of commit 351884c named in its title.
+   the CI run of commit 230234e named in its title.
 
 The model's terms at each corner's own temperature are given below (model,
 same run). The VEB of Q1 at the core current falls by 2.08 mV/K at every
@@ -180,13 +181,13 @@ pnp's emitter current holds a recombination part at these currents.
      - ss_cold (0 C)
      - ff_hot (70 C)
    * - CTAT, R2 VEB1 / R1 (mV)
-     - 286.13
-     - 312.50
-     - 243.31
+     - 286.21
+     - 312.59
+     - 243.38
    * - PTAT, R2 dVEB / R0 (mV)
-     - 313.95
-     - 286.59
-     - 358.10
+     - 314.04
+     - 286.67
+     - 358.20
    * - dVEB against VT ln 8 (mV)
      - 54.68 / 53.78
      - 49.92 / 48.95
@@ -198,10 +199,10 @@ pnp's emitter current holds a recombination part at these currents.
    * - Start-up leakage term (mV)
      - 0.00
      - 0.00
-     - -0.65
+     - -1.30
    * - Source term, drain voltage and drawing (mV)
-     - -1.23
-     - -0.93
+     - -1.24
+     - -0.94
      - -1.54
    * - Reset loading term (mV)
      - 0.00
@@ -210,7 +211,7 @@ pnp's emitter current holds a recombination part at these currents.
    * - OTA systematic offset (mV) and gain (dB)
      - -0.15, 43.8
      - -0.31, 43.5
-     - +0.21, 42.3
+     - +0.20, 42.2
    * - Offset gain, -dVREF/dVos
      - 6.67
      - 6.66
@@ -218,7 +219,7 @@ pnp's emitter current holds a recombination part at these currents.
    * - Emitter and branch current (nA)
      - 63.0, 120.4
      - 50.0, 104.8
-     - 84.6, 141.2
+     - 84.6, 141.1
 
 The source tables of the same run give the two-finger ref source 0.16 to
 0.27% less current than source a at the same gate and drain voltage, which
@@ -250,13 +251,13 @@ fixed-seed samples a device, same run as section 3). They are given below.
      - 26.9
      - 34.1
    * - R1, R0, R2 (%)
-     - 0.165, 0.385, 0.174
-     - 0.165, 0.385, 0.174
-     - 0.165, 0.385, 0.174
+     - 0.165, 0.385, 0.373
+     - 0.165, 0.385, 0.373
+     - 0.165, 0.385, 0.373
    * - Core source current (%)
      - 0.398
      - 0.408
-     - 0.386
+     - 0.387
    * - OTA input offset (mV)
      - 0.93
      - 0.88
@@ -282,9 +283,9 @@ VREF error budget of the nerith architecture (section 3, Budgets).
      - 1.8
      - 2
    * - Resistor ratio, R1 pair, R0, R2
-     - 5.4
-     - 5.3
-     - 5.7
+     - 8.0
+     - 7.9
+     - 8.2
      - 5
    * - OTA offset
      - 18.6
@@ -297,22 +298,23 @@ VREF error budget of the nerith architecture (section 3, Budgets).
      - 13.3
      - 12
    * - Root sum of squares
+     - 24.5
      - 23.8
-     - 23.1
-     - 26.1
+     - 26.8
      - 17
 
 The OTA offset is the largest term. Its input offset is 2.8 mV at 3 sigma
 against the 1.5 mV that the architecture assumed, and the source mismatch
-also exceeds its allowance, so the random total is 6 to 9 mV above its 17 mV.
-The systematic terms stay small. The corners move VREF from 597.9 to
-600.2 mV and the curvature spans at most 2.2 mV (section 3). The model runs
+also exceeds its allowance, as does the resistor ratio since R2 was narrowed
+to 0.35 um (0.373% at one sigma), so the random total is 7 to 10 mV above its
+17 mV. The systematic terms stay small. The corners move VREF from 597.4 to
+600.3 mV and the curvature spans at most 2.5 mV (section 3). The model runs
 at each corner's own supply only, so the supply term is taken from the vref
 bench below.
 
 The vref bench measures the spread on the schematic with 30 fixed-seed
 samples at each corner and supply, in rows vref_high and vref_low of the CI
-run (.ci/run) on a clean clone of commit 351884c, 2026-12-23, 16:05 to 16:33
+run (.ci/run) on a clean clone of commit 230234e, 2026-12-24, 02:20 to 03:00
 UTC. Every sample gave a value. The table gives the spreads (schematic).
 
 .. list-table::
@@ -327,55 +329,57 @@ UTC. Every sample gave a value. The table gives the spreads (schematic).
      - vref_min, mean less 3 sigma (mV)
    * - tt, 1.2 V
      - 30
-     - 5.81
-     - 618.0
-     - 6.65
-     - 577.9
+     - 7.85
+     - 624.5
+     - 7.80
+     - 574.6
    * - tt, 1.8 V
      - 30
-     - 5.93
-     - 618.4
-     - 6.45
-     - 579.0
+     - 7.92
+     - 624.7
+     - 7.68
+     - 575.2
    * - ss_cold, 1.2 V
      - 30
-     - 5.88
-     - 618.4
-     - 6.82
-     - 577.5
+     - 8.05
+     - 625.3
+     - 8.05
+     - 573.9
    * - ss_cold, 1.8 V
      - 30
-     - 6.01
-     - 619.1
-     - 6.68
-     - 578.5
+     - 8.13
+     - 625.6
+     - 7.90
+     - 574.7
    * - ff_hot, 1.2 V
      - 30
-     - 5.73
-     - 617.5
-     - 6.65
-     - 577.3
+     - 7.50
+     - 623.0
+     - 7.90
+     - 573.3
    * - ff_hot, 1.8 V
      - 30
-     - 5.78
-     - 617.7
-     - 6.53
-     - 578.0
+     - 7.56
+     - 623.2
+     - 7.75
+     - 574.0
 
-The model's random totals, 7.9, 7.7 and 8.7 mV at 1 sigma (tt, ss_cold,
-ff_hot at their own supplies), lie above the 5.7 to 6.8 mV measured. Against
-the specification's 570 to 630 mV, the low side is met by 7.3 to 9.0 mV and
-the high side by 10.9 to 12.5 mV. The mean moves by at most 0.3 mV from 1.2
-to 1.8 V, which is the supply term of the budget.
+The model's random totals, 8.2, 7.9 and 8.9 mV at 1 sigma (tt, ss_cold,
+ff_hot at their own supplies), lie slightly above the 7.5 to 8.1 mV measured.
+Against the specification's 570 to 630 mV, the low side is met by 3.3 to
+5.2 mV and the high side by 4.4 to 7.0 mV. The margins were 7.3 and 10.9 mV
+at least before R2 was narrowed; 30 samples give each sigma to about 13%. The
+mean of vref_max moves by at most 0.06 mV from 1.2 to 1.8 V, which is the
+supply term of the budget.
 
 5 Noise
 =======
 
 VREF noise is an estimate from ``.noise`` of the bandgap loaded by the
 reset, from 10 Hz to 10 MHz at each corner's operating point (schematic, same
-run as section 3). The total at tt is 604.3 uV rms. At commit c0daa75 it
-was 532.3 uV, with a 7 x 7 um filter capacitor whose lower pole cut more of
-the band. The table gives the devices' shares, summed as powers in
+run as section 3). The total at tt is 690.0 uV rms. It was 604.3 uV with a
+30 fF filter capacitor and 532.3 uV with a 7 x 7 um one, whose lower poles cut
+more of the band. The table gives the devices' shares, summed as powers in
 groups.
 
 .. list-table::
@@ -387,44 +391,44 @@ groups.
      - ss_cold
      - ff_hot
    * - OTA input pair and tail
-     - 402.9
-     - 362.2
-     - 451.0
+     - 444.2
+     - 416.9
+     - 469.6
    * - pnps, Q1 and the Q2 array
-     - 365.7
-     - 366.5
-     - 345.8
+     - 385.2
+     - 395.5
+     - 352.8
    * - Core sources and their degeneration
-     - 221.1
-     - 191.0
-     - 259.2
+     - 306.8
+     - 260.8
+     - 374.3
    * - Reset, its load and the supply's 10 ohm, outside the bandgap
-     - 127.4
-     - 117.6
-     - 145.6
+     - 176.0
+     - 164.9
+     - 200.2
    * - OTA mirror load
-     - 62.3
-     - 48.0
-     - 91.1
+     - 69.1
+     - 55.6
+     - 95.2
    * - Core and filter resistors
-     - 5.4
-     - 5.1
-     - 5.2
-   * - Start-up, bias and ready
-     - 9.8
+     - 5.9
+     - 5.9
      - 5.5
-     - 15.6
+   * - Start-up, bias and ready
+     - 23.4
+     - 13.1
+     - 36.1
    * - Total
-     - 604.3
-     - 564.1
-     - 648.0
+     - 690.0
+     - 654.7
+     - 731.8
 
-At tt each half of the input pair gives about 285 uV, mostly channel thermal
-noise (260 uV) beside 113 uV of flicker. Q1 gives 282.0 uV, mostly its
-flicker noise (219.4 uV) beside its collector shot noise (170.4 uV). The
-pair together therefore outweighs Q1, and at ff_hot it dominates with
-319 uV a device. Each of the eight Q2 devices gives 82.3 uV, and the
-sources b and ref 154.8 and 147.5 uV.
+At tt each half of the input pair gives 310 to 318 uV and Q1 296.5 uV, so
+the pair together outweighs Q1, and at ff_hot it gives 330 to 334 uV a
+device. Each of the eight Q2 devices gives 86.9 uV, and the sources b and ref
+172.4 and 245.7 uV. The ref source's share rose from 147.5 uV with the
+narrower R2 and the smaller filter capacitor, which pass more of its noise to
+VREF.
 
 The poly resistors are silent in ngspice. The body of res_xhigh_po is a
 voltage-dependent expression with no noise, so only its two contact heads
@@ -442,29 +446,29 @@ times 4kT/R, over the same band (model estimate, same run).
      - ss_cold
      - ff_hot
    * - R0
-     - 324.9
-     - 319.0
-     - 305.4
+     - 358.2
+     - 368.3
+     - 316.9
    * - R2
-     - 159.8
-     - 143.6
-     - 182.0
+     - 225.1
+     - 203.5
+     - 254.0
    * - Output filter resistor
-     - 210.8
-     - 194.4
-     - 231.1
+     - 216.1
+     - 202.3
+     - 233.5
    * - R1 on branch b
-     - 137.7
-     - 135.1
-     - 129.8
+     - 151.8
+     - 155.9
+     - 134.7
    * - R1 on branch a
-     - 49.4
-     - 48.5
-     - 46.7
+     - 54.7
+     - 56.3
+     - 48.8
    * - Total with the simulated noise
-     - 749.7
-     - 706.4
-     - 786.6
+     - 853.1
+     - 821.0
+     - 880.6
 
 R0 would be the largest single source, since its noise reaches VREF with the
 offset gain. The noise of the degeneration resistors is not estimated.
@@ -483,4 +487,5 @@ commit c0daa75 and run with
 it gave agreement_mv = 23.5 at every corner (23.53, 23.54 and 23.50, the
 largest gap over 0 to 70 C), and model_agreement failed at every corner as it
 must. At 27 C and tt the schematic gave 580.5 mV against the model's
-601.1 mV.
+601.1 mV. In the CI run of commit 230234e, on the rebuilt start-up, the same
+fault gave 23.53, 23.54 and 23.50 mV and the faults check passed.

@@ -29,74 +29,74 @@ synchroniser, a kit clock gate and 32 kit inverters clocked at 1 MHz.
 
 <!-- results begin: written by model/results_table.py -->
 
-The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit 351884c on 2026-12-23, 16:05 to 16:33 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
+The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit 230234e on 2026-12-24, 02:20 to 03:00 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
 | efficiency | at least 15 | % | 30.32 | 32.22 | 26.76 | extracted | pass |
 | efficiency_stretch | at least 30 | % | 30.32 | - | - | extracted | stretch |
-| clamp | at most 1.9 | V | 1.701 | 1.766 | 1.607 | schematic | pass |
+| clamp | at most 1.9 | V | 1.696 | 1.767 | 1.595 | schematic | pass |
 | limiter_phase_margin | at least 45 | deg | 48.77 | 47.54 | 52.24 | schematic | pass |
 | function_typical | 1.2 to 1.8 | V | 1.65 | - | - | schematic | pass |
 | function | 1.2 to 1.8 | V | 1.65 | 1.736 | 1.53 | schematic | pass |
 | releases | 1 |  | 1 | 1 | 1 | schematic | pass |
-| release_time | at most 4 | us | 5.591 | 7.729 | 4.352 | schematic | pending |
-| vref_quiet | at most 6 | mV | 3.891 | 11.28 | 1.393 | schematic | pending |
-| vref_high | at most 0.63 | V | 0.5829 to 0.6184 | 0.583 to 0.6191 | 0.583 to 0.6177 | schematic | pass |
-| vref_low | at least 0.57 | V | 0.5779 to 0.6178 | 0.5775 to 0.6186 | 0.5773 to 0.6172 | schematic | pass |
-| psrr_dc | at least 40 | dB | 73.98 | 59.41 | 66.25 | schematic | pass |
-| psrr_dc_stretch | at least 50 | dB | 73.98 | - | - | schematic | stretch |
-| psrr_1mhz | at least 20 | dB | 36.51 | 30.02 | 45.16 | schematic | pass |
-| noise | printed only | uV | 604.3 | 564.1 | 648 | schematic | stretch |
-| phase_margin | at least 45 | deg | 57.77 | 51.75 | 66.9 | schematic | pass |
-| ref_startup | 0.57 to 0.63 | V | 0.5998 | 0.6002 | 0.5979 | schematic | pass |
-| model_agreement | at most 5 | mV | 0.0351 | 0.05157 | 0.04724 | model against schematic | pass |
-| por_release | 0.99 to 1.17 | V | 1.076 | 1.074 | 1.079 | schematic | pass |
-| por_hysteresis | at least 50 | mV | 69.66 | 69.66 | 67.28 | schematic | pass |
+| release_time | at most 4 | us | 3.27 | 3.783 | 3.062 | schematic | pass |
+| vref_quiet | at most 6 | mV | 1 | 1.463 | 1.082 | schematic | pass |
+| vref_high | at most 0.63 | V | 0.5772 to 0.6247 | 0.5768 to 0.6256 | 0.5778 to 0.6232 | schematic | pass |
+| vref_low | at least 0.57 | V | 0.5746 to 0.6214 | 0.5739 to 0.6222 | 0.5733 to 0.6207 | schematic | pass |
+| psrr_dc | at least 40 | dB | 73.92 | 59.41 | 65.92 | schematic | pass |
+| psrr_dc_stretch | at least 50 | dB | 73.92 | - | - | schematic | stretch |
+| psrr_1mhz | at least 20 | dB | 24 | 20.72 | 23.97 | schematic | pass |
+| noise | printed only | uV | 690 | 654.7 | 731.8 | schematic | stretch |
+| phase_margin | at least 45 | deg | 61.55 | 56.08 | 69.65 | schematic | pass |
+| ref_startup | 0.57 to 0.63 | V | 0.6 | 0.6003 | 0.5974 | schematic | pass |
+| model_agreement | at most 5 | mV | 0.0342 | 0.05155 | 0.05629 | model against schematic | pass |
+| por_release | 0.99 to 1.17 | V | 1.085 | 1.081 | 1.09 | schematic | pass |
+| por_hysteresis | at least 50 | mV | 78.29 | 77.04 | 78.48 | schematic | pass |
 | iq | at most 1.2 | uA | 1.038 | - | - | schematic | pass |
 | logic_mismatches | at most 0 |  | 0 | - | - | RTL and gates in Icarus | pass |
 | logic_unknowns | at most 0 |  | 0 | - | - | RTL and gates in Icarus | pass |
 | route_violations | at most 0 |  | 0 | - | - | routed layout | pass |
 | slack_slow | at least 0 | ns | 2.326 | - | - | routed layout | pass |
 | slack_fast | at least 0 | ns | 0.1645 | - | - | routed layout | pass |
-| release_vdd | at least 0.99 | V | 1.637 | 1.721 | 1.52 | schematic | pass |
-| release_vref | 0.57 to 0.63 | V | 0.5852 | 0.5869 | 0.5867 | schematic | pass |
-| ready_time | at most 3.2 | us | 5.585 | 7.722 | 4.348 | schematic | pending |
-| logic_edges | 8 |  | 8 | 4 | 8 | schematic | pending |
+| release_vdd | at least 0.99 | V | 1.642 | 1.714 | 1.531 | schematic | pass |
+| release_vref | 0.57 to 0.63 | V | 0.6057 | 0.6008 | 0.6062 | schematic | pass |
+| ready_time | at most 3.2 | us | 3.265 | 3.776 | 3.058 | schematic | pending |
+| logic_edges | 8 |  | 8 | 8 | 8 | schematic | pass |
 | por_releases | 2 |  | 2 | 2 | 2 | schematic | pass |
 | shunt_high | at least 25 | uA | 207.8 | 36.87 | 253.3 | schematic | pass |
 | shunt_leak | at most 1 | uA | 0.01068 | 0.007246 | 0.03855 | schematic | pass |
 | shunt_idle | at most 0.1 | uA | 0.07445 | - | - | schematic | pass |
 | shunt_ramp | at most 1 | uA | 3.875e-06 | 2.011e-07 | 0.0001999 | schematic | pass |
-| ramp_release_vdd | at least 0.99 | V | 1.08 to 1.5 | 1.079 to 1.2 | 1.082 to 1.8 | schematic | pass |
+| ramp_release_vdd | at least 0.99 | V | 1.094 to 1.5 | 1.09 to 1.2 | 1.068 to 1.8 | schematic | pass |
 | ramp_releases | 1 |  | 1 | 1 | 1 | schematic | pass |
-| vref_at_floor | 0.57 to 0.63 | V | 0.5999 | 0.6054 | 0.5973 | schematic | pass |
-| ref_settle | at most 4 | us | 5.693 | 8.736 | 4.828 | schematic | pending |
-| ramp_vref_at_release | 0.57 to 0.63 | V | 0.5839 to 0.6161 | 0.5828 to 0.6023 | 0.5895 to 0.6008 | schematic | pass |
-| startup_current | at most 2 | uA | 2.555 to 4.223 | 2.18 to 2.93 | 4.334 to 4.434 | schematic | pending |
+| vref_at_floor | 0.57 to 0.63 | V | 0.6003 | 0.5988 | 0.597 | schematic | pass |
+| ref_settle | at most 4 | us | 2.756 | 3.805 | 3.069 | schematic | pass |
+| ramp_vref_at_release | 0.57 to 0.63 | V | 0.6027 to 0.6125 | 0.5906 to 0.6038 | 0.5778 to 0.6293 | schematic | pass |
+| startup_current | at most 2 | uA | 3.757 to 3.885 | 5.218 to 5.589 | 4.573 to 4.59 | schematic | pending |
 | dip_releases | 1 |  | 1 | 1 | 1 | schematic | pass |
-| dip_release_vdd | at least 0.99 | V | 1.12 to 1.636 | 1.638 to 1.639 | 1.115 to 1.633 | schematic | pass |
-| dip_vref_at_release | 0.57 to 0.63 | V | 0.5896 to 0.6128 | 0.5451 to 0.589 | 0.5868 to 0.6324 | schematic | pending |
-| dip_por_low | at least 0.99 | V | 1.12 to 1.636 | 1.638 to 1.639 | 1.115 to 1.633 | schematic | pass |
+| dip_release_vdd | at least 0.99 | V | 1.189 to 1.637 | 1.639 | 1.179 to 1.633 | schematic | pass |
+| dip_vref_at_release | 0.57 to 0.63 | V | 0.6046 to 0.6743 | 0.595 to 0.6118 | 0.5769 to 0.6559 | schematic | pending |
+| dip_por_low | at least 0.99 | V | 1.189 to 1.637 | 1.639 | 1.179 to 1.631 | schematic | pass |
 
 Each bench's longest single run in that sign-off run, at one ngspice thread, is given below.
 
 | Bench | Longest run |
 |---|---|
-| clamp | 4.7 min |
-| flow | 50 s |
-| harvest | 2.3 min |
-| iq | 34 s |
-| limiter_loop | 3 s |
-| logic | 1 s |
+| clamp | 5.0 min |
+| flow | 60 s |
+| harvest | 2.1 min |
+| iq | 46 s |
+| limiter_loop | 4 s |
+| logic | 2 s |
 | loop | 2 s |
-| model | 58 s |
-| por | 19 s |
-| ref_startup | 50 s |
+| model | 1.3 min |
+| por | 30 s |
+| ref_startup | 1.2 min |
 | reference | 1 s |
-| startup | 25.3 min |
-| supply_dip | 12 s |
-| vref | 34 s |
+| startup | 33.1 min |
+| supply_dip | 15 s |
+| vref | 37 s |
 
 <!-- results end -->
 
