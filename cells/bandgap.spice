@@ -140,10 +140,11 @@ xkick_n      kick     kick_b   vss      vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l
 * 0.4 of the hold's share, not the whole of it as with a degenerated replica.
 xclamp       clamp    clamp    vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=8   ad=6.96  as=6.96  pd=48.58 ps=48.58
 xclamp_top   clamp    kick     vdd      vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42  ps=1.42
-* The NMOS switch is 8 um wide, because the gate's 0.1 pF to ground draws
-* about 80 nA through it while VDD rises, and at 2/1 um that held the gate
-* 12 mV beyond the clamp. The PMOS half is 0.42/2 um, because a 2/1 um
-* switch leaked into the released gate at 70 C and pulled VREF 4 mV low.
+* While VDD rises, the gate's 0.1 pF to ground draws 60 to 80 nA through
+* the switches, which holds the gate 8 to 16 mV beyond the clamp. The NMOS
+* half is 8 um wide to keep that down. The PMOS half is 0.42/2 um, because
+* a 2/1 um switch leaked into the released gate at 70 C and pulled VREF
+* 4 mV low.
 xclamp_p     gate     kick_b   clamp    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.122 as=0.122 pd=1.42  ps=1.42
 xclamp_n     gate     kick     clamp    vss sky130_fd_pr__nfet_01v8_lvt w=8    l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
@@ -163,10 +164,10 @@ xhold        clamp       hold_gate   hold_source vss sky130_fd_pr__nfet_01v8_lvt
 xhold_off    hold_gate   kick_b      vss         vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42  ps=1.42
 xhold_ground hold_supply kick_b      vss         vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* strong pull from the supply's slope, 1 to 4 uA, until the gate has arrived
-* It scales with the ramp, so it moves the gate in about 0.3 us on a fast
-* start and stays a few hundred nA on the 10 and 30 us ramps. The floor
-* resistor gives a slow sweep its pull. The taper copies the gate's drop and
+* strong pull from the supply's slope, until the gate has arrived
+* It scales with the ramp: at most 2.7 uA on the -10 dBm start at ss_cold,
+* 4.5 uA on a 1 us ramp at ff_hot and 0.8 uA on a 10 us ramp at tt. The
+* floor resistor gives a slow sweep its pull. The taper copies the gate's drop and
 * takes the pull away as the clamp level nears, which keeps the overshoot
 * short of what the arrive latch alone allows.
 xslope_cap     vdd          slope        sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -181,8 +182,8 @@ xtaper_diode   taper_gate   taper_gate   vss     vss sky130_fd_pr__nfet_01v8_lvt
 xtaper         slope        taper_gate   vss     vss sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * gate arrived, a copy of the gate's drop against a share of the hold
-* It trips about 25 mV short of the clamp level and latches, so the strong
-* pull ends before the gate overshoots. The copies on the gate are switched
+* It trips short of the clamp level and latches, so the strong pull ends
+* before the gate overshoots far. The copies on the gate are switched
 * off with the kick, since they conduct at the working drop.
 xarrive_p    arrive   gate     copy_supply vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=8   ad=1.16  as=1.16  pd=8.58  ps=8.58
 xarrive_n    arrive   hold_gate hold_source vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1   ad=0.725 as=0.725 pd=5.58  ps=5.58
@@ -219,7 +220,7 @@ xpre_i_res   pre_i      ibias     vdd          sky130_fd_pr__res_xhigh_po  w=0.3
 xshort_n     branch_a kick     branch_b vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xshort_p     branch_a kick_b   branch_b vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* precharge end and settling, RC delays of about 0.1 and 0.4 us after arrival
+* precharge end and settling, RC delays of about 0.1 and 0.5 us after arrival
 * The settle_b pull-up is 0.42/8 um, so settle_b rises slowly once the kick
 * has ended. With a fast edge there, the vref bench at a 20 ns step found the
 * kick latch set again every 2 us (ss_cold, 1.2 V, one mismatch sample),

@@ -426,9 +426,10 @@ CI run.
      - The pull reached the gate late, because it charged the clamp node
        too and the clamp took it once at its own level.
      - critical
-     - A pull from the supply's slope (1 to 4 uA on a fast start), tapered
-       by a copy of the gate's drop and cut by the arrive latch, and a
-       fixed 0.8 uA hold into the clamp.
+     - A pull from the supply's slope (at most 2.7 uA on the -10 dBm start
+       at ss_cold, 4.5 uA on a 1 us ramp at ff_hot), tapered by a copy of
+       the gate's drop and cut by the arrive latch, and a fixed 0.8 uA hold
+       into the clamp.
      - release_time, startup_current
    * - X7
      - The start-up's steps ran one after another.
@@ -441,7 +442,8 @@ CI run.
        reading of X6 assumed 1.1 uA.
      - critical
      - The displacement term is not budgeted. The gate's 0.1 pF to ground
-       does draw about 80 nA through the clamp switch, which is 8 um wide.
+       does draw 60 to 80 nA through the clamp switches, which hold the gate
+       8 to 16 mV beyond the clamp; the NMOS half is 8 um wide.
      - release_vref
    * - Y2
      - A gate within 10% of its drop allows 0.6 to 1.45 times the working
