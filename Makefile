@@ -114,19 +114,32 @@ datasheet:
 # ----------------------------------------------------------------------------
 
 CROSS_CONFIG   = crossings/nerith.toml
-CROSS_CORNERS  = ss_cold_low_rc ss_cold_high_supply ff_hot_low_supply tt_cold tt_hot
+CROSS_CORNERS  = ss_cold_low_rc ss_cold_high_supply ff_hot_low_supply tt_cold tt_hot ss_hot
 CROSS_BENCHES  = harvest limiter_loop reference vref por
 CROSS_FLAGS_vref = --samples 0
 
-# One lane a bench, two lanes at a time. A bench's corners run one after the
+# The whole-circuit start-up takes about 35 minutes a run, so it runs only at
+# the crossings of process and temperature, each corner in its own lane and
+# run folder.
+CROSS_STARTUP  = ss_hot tt_hot tt_cold
+
+# One lane a bench, four lanes at a time. A bench's corners run one after the
 # other, because each run of a bench empties that bench's run folder.
-crossings:
+crossings: netlist layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	echo "make crossings, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)" > build/crossings/run.txt
-	$(MAKE) -j2 $(addprefix crossing-,$(CROSS_BENCHES))
+	$(MAKE) -j4 $(addprefix crossing-startup-,$(CROSS_STARTUP)) $(addprefix crossing-,$(CROSS_BENCHES))
+	echo "end $$(date -u '+%Y-%m-%d %H:%M UTC')" >> build/crossings/run.txt
 	cat build/crossings/*.status
 	! grep -v ' exit 0$$' build/crossings/*.status
+
+crossing-startup-%:
+	signoff sim $(CROSS_CONFIG) startup --corner $* --out build/crossings/run.startup.$* > build/crossings/startup.$*.log 2>&1; \
+	echo "startup $* exit $$?" >> build/crossings/startup.status; \
+	rsync -a --include='*/' --include='run.log' --include='startup.dat' --exclude='*' \
+	  build/crossings/run.startup.$*/spec/startup/ build/crossings/startup.$*/ \
+	  || echo "startup $* left no run log" >> build/crossings/startup.status
 
 crossing-%:
 	for corner in $(CROSS_CORNERS); do \
