@@ -13,20 +13,16 @@ nerith crossing corners
 The sign-off corners pair slow process with cold, low supply and high
 resistors and capacitors, and fast process with hot, high supply and low
 resistors and capacitors. The specified ranges also allow the other pairings,
-so each block's shortest bench was run once at five crossings, outside CI.
-Each bench ran through
+so each block's shortest bench was run once at six crossings, outside CI,
+and the whole-circuit start-up at the three crossings of process and
+temperature. Each bench ran through
 ``signoff sim crossings/nerith.toml BENCH --corner NAME`` (the lanes of
-``make crossings``), on the schematics of the limiter, bandgap and reset and
-the extracted multiplier, and each log is kept under build/crossings/. The
-runs were made in two parts on 2026-12-23: harvest and limiter_loop from
-01:29 UTC on the netlists of commit 79acbd9 (recorded at commit 128ce8c,
-whose cells are the same and whose layout script draws the same GDS), and
-reference, vref and por by ``make crossings`` from 02:30 UTC on 2026-12-24 at
-commit 230234e, on the bandgap of its second rebuilt start-up and the reset
-without its tail boost. In that run limiter_loop gave the same figures as
-the earlier one, to the digits below, and harvest gave none, because its
-clone held no drawn multiplier; the multiplier is unchanged since the
-earlier run, whose harvest figures stand below.
+``make crossings``), on the schematics of the limiter, bandgap and reset, the
+extracted multiplier and, in the start-up, core_load's kit cells. Every
+figure below is from one run of ``make crossings`` on a clean clone of commit
+7823e95, from 14:09 to 14:40 UTC on 2026-12-24, and each log is kept under
+build/crossings/. The figures of the five earlier corners are the same, to
+the digits below, as those of the earlier runs of the same netlists.
 
 The configuration crossings/nerith.toml includes the sign-off configuration,
 and through it the locked limits, so every row is the specification's own and
@@ -66,12 +62,21 @@ no number is copied. It adds the corners below.
      - 1.5
      - 70
      - typical
+   * - ss_hot
+     - ss
+     - 1.2
+     - 70
+     - high
 
 The corner supply reaches only the benches that use it. limiter_loop and por
-set VDD themselves, and harvest makes its own, so for limiter_loop the corner
-ss_cold_high_supply is the sign-off corner ss_cold again. The vref bench
-sweeps temperature from 0 to 70 C itself and was run without mismatch
-samples, so its tt_cold and tt_hot runs are the same deck.
+set VDD themselves, and harvest and startup make their own, so for
+limiter_loop the corner ss_cold_high_supply is the sign-off corner ss_cold
+again. The vref bench sweeps temperature from 0 to 70 C itself and was run
+without mismatch samples, so its tt_cold and tt_hot runs are the same deck.
+The start-up takes about 35 minutes a run, so it ran at ss_hot, tt_hot and
+tt_cold alone. Fast transistors at 0 C are not among the corners, and the
+clamp, ref_startup, supply_dip, loop and iq benches were not run at any
+crossing.
 
 ``signoff sim`` judges every row at every corner it runs. Rows that the
 specification states at typical alone (shunt_idle, efficiency_stretch) are
@@ -80,8 +85,9 @@ printed at these corners too, and their figures there are for information.
 2 Limiter
 =========
 
-The limiter meets every row at four crossings and misses shunt_high at
-ss_cold_low_rc. The table gives the figures of limiter_loop.
+The limiter meets every row at four crossings, misses shunt_high at
+ss_cold_low_rc and gives no judged figure at ss_hot. The table gives the
+figures of limiter_loop.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +135,13 @@ ss_cold_low_rc. The table gives the figures of limiter_loop.
      - 52.1
      - 1.1e-4
      - met
+   * - ss_hot
+     - 0.0179
+     - 0.214
+     - 188.6
+     - none
+     - 5.4e-5
+     - not measured
 
 At ss_cold_low_rc the 25 uA point lies near 1.78 V. Low resistors lower both
 the pull-down, so the PMOS must carry more current for the same shunt gate
@@ -138,10 +151,19 @@ the process shift. The rows leave 0.25 V between 0.1 uA at 1.5 V (tt) and
 25 uA at 1.75 V, and this crossing needs 0.26 V. It is not mended. The three
 attempts are recorded in nerith design failures, 2.9.
 
+At ss_hot the bench's largest feed, 250 uA, settles VDD at 2.003 V, outside
+the bench's window of 1 to 2 V, so the run reports an error and signoff
+takes none of its figures. The figures in the table are those that the same
+run printed. The loop's margin is 50.9 degrees at 100 uA and 102.7 degrees
+at 250 uA. The shunt's current flattens above about 190 uA at slow
+transistors and 70 C, and the same feed gives 1.86 to 1.98 V at the other
+crossings. The clamp bench, which judges VDD at 0 dBm, was not run at any
+crossing. This is not mended.
+
 3 Reference
 ===========
 
-The reference meets psrr_dc at every crossing and psrr_1mhz at four. At
+The reference meets psrr_dc at every crossing and psrr_1mhz at five. At
 ss_cold_low_rc it gives 17.3 dB at 1 MHz against 20 dB, because the low
 resistors lower the output filter's 2 Mohm and the supply reaches VREF
 through the output source's drain junction (nerith design failures, 3.27).
@@ -192,6 +214,12 @@ printed only.
      - 698
      - 0.5985
      - 0.6001
+   * - ss_hot
+     - 58.6
+     - 23.8
+     - 669
+     - 0.5982
+     - 0.6003
 
 The tt_cold and tt_hot vref runs are the same deck, because the bench sweeps
 temperature itself.
@@ -242,13 +270,18 @@ row at every crossing. The table gives the figures of the por sweep.
      - 79.1
      - 2
      - 0.598
+   * - ss_hot
+     - 1.083
+     - 1.003
+     - 80.1
+     - 2
+     - 0.598
 
 5 Multiplier
 ============
 
 The extracted multiplier meets the efficiency row at every crossing. The
-table gives the figures of harvest at -13 dBm into 240 kohm, from the run
-named in section 1 for harvest.
+table gives the figures of harvest at -13 dBm into 240 kohm.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +317,70 @@ named in section 1 for harvest.
      - 1.865
      - 4.0
      - 25.9
+   * - ss_hot
+     - 30.4
+     - 1.911
+     - 3.7
+     - 26.5
 
 The output settles above the 1.8 V device rating at every crossing, as at the
 sign-off corners (nerith design failures, 1.3), because this bench has no
 limiter. The stretch row (30% at tt) is printed at these corners too, and is
 below 30% at ff_hot_low_supply and tt_hot.
+
+6 Whole circuit
+===============
+
+The whole circuit starts from zero at -10 dBm, releases the reset once and
+runs core_load at the three crossings of process and temperature, but the
+release comes after the 4 us of release_time at ss_hot. The table gives the
+figures of the start-up bench, and the VDD columns give the supply at the
+release and at the end of the 12 us run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 10 14 14 12 12
+
+   * - Corner
+     - ready_us
+     - release_us
+     - releases
+     - release_vdd_v
+     - vref_at_release_v
+     - vref_dev_mv
+     - act_edges
+   * - ss_hot
+     - 4.365
+     - 4.374
+     - 1
+     - 1.550
+     - 0.5956
+     - 1.07
+     - 8
+   * - tt_hot
+     - 3.616
+     - 3.622
+     - 1
+     - 1.540
+     - 0.6044
+     - 1.10
+     - 8
+   * - tt_cold
+     - 3.133
+     - 3.137
+     - 1
+     - 1.708
+     - 0.6098
+     - 0.99
+     - 8
+
+VDD settles at 1.578, 1.553 and 1.711 V. At ss_hot VREF is within 5% for
+good from 2.70 us, earlier than at ss_cold, but READY rises only at 4.36 us,
+so release_time is missed there by 0.37 us. The timer that READY waits for
+copies the OTA's current, and with slow transistors its node charges about
+30% more slowly at 70 C than at 0 C (decks of the bandgap and reset on a
+1 us supply ramp), while the reference itself is no slower. A faster timer made
+VREF at release leave its window on the fast supply ramps at ff_hot, and
+none of three attempts kept every row (nerith design failures, 5.8), so
+the miss stands in the project's pending list. ready_time, itself pending at
+the sign-off corners, is missed at ss_hot and tt_hot and met at tt_cold.

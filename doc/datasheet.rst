@@ -640,8 +640,10 @@ figures are in the table of section 4.
      - Bandgap and reset draw 3.8 to 5.6 uA averaged over 0.2 us on the 10 and 30 us ramps, against 2 uA, while the kick holds the gate with its 0.8 uA hold, the hold's reference, the precharge and the slope pull's floor.
    * - dip_vref_at_release
      - After a dip to 0.7 V the core is left half on and the reset releases once, but with VREF at 0.674 V (tt) and 0.656 V (ff_hot), and at 0.631 V after a dip to 0.95 V at tt.
-   * - shunt_high and psrr_1mhz at the crossing corners
-     - At ss_cold with low resistors and capacitors the limiter sinks 1.41 uA at 1.75 V, against 25 uA, and the reference's rejection at 1 MHz is 17.3 dB, against 20 dB (crossing corners document).
+   * - release_time with slow transistors at 70 C
+     - At ss, 70 C and high resistors and capacitors, a crossing of the specified ranges that the three corners above do not hold, the reset releases once at 4.37 us from zero at -10 dBm, against 4 us, so the row is missed there. READY's timer runs slower at 70 C while the reference does not (crossing corners document, nerith design failures 5.8).
+   * - shunt_high, psrr_1mhz and the limiter loop at the crossing corners
+     - At ss_cold with low resistors and capacitors the limiter sinks 1.41 uA at 1.75 V, against 25 uA, and the reference's rejection at 1 MHz is 17.3 dB, against 20 dB. At ss and 70 C the limiter bench's 250 uA feed settles VDD at 2.003 V, outside its 1 to 2 V window, so its rows give no judged figure there (crossing corners document).
 
 The limits of the checks themselves are stated below.
 

@@ -687,6 +687,43 @@ says they are from the extracted core.
    ready_time is met at ff_hot alone. Not fixed for ready_time. The start-up
    run takes 33 minutes at one thread, so the CI run took 40 minutes.
 
+5.8 Release at 4.37 us with slow transistors at 70 C (startup, crossing ss_hot)
+   With ss, high resistors and capacitors and 70 C, a crossing that the
+   sign-off corners do not hold, the reset releases once at 4.37 us with
+   VDD at 1.55 V and VREF at 0.596 V, against the 4 us of release_time
+   (make crossings). VDD rises as fast as at ss_cold, and VREF is within
+   5% for good at 2.70 us, earlier than in the ss_cold start-up (2.90 us),
+   but READY comes 2.0 us after the kick's end, against 1.4 us at ss_cold.
+   The timer copies the OTA's load current, and the OTA's resistor tail
+   carries the difference of two falling voltages, VBE and the pair's VGS,
+   so its node sits at 0.06 V at ss and 70 C against 0.12 V at ss_cold
+   (decks of the bandgap and reset on a 1 us supply ramp through 100 ohm
+   onto 20 pF).
+   The same timer holds ramp_vref_at_release at ff_hot, at 0.629 V on the
+   1 us ramp, where VREF overshoots to 0.72 V after the hand-over. There
+   the kick ends 20 ns after the ramp, with the core current 18% high, and
+   the copies of the gate's drop add about 7% more as their supply is cut,
+   as they do at every corner. Three attempts, each left out:
+
+   a. Timer fed from the gate, a 2.33/2 um copy of the core current with
+      825 um of degeneration, flat over temperature: release at 3.93 us
+      at ss and 70 C (deck on the crossing run's VDD), but VREF at release
+      0.648 V on the 1 us ramp at ff_hot (ref_startup).
+   b. As a, with the copies' supply cut at arrival instead of at the
+      kick's end, so the clamp absorbs their step: 3.97 us, and 0.640 V at
+      ff_hot on the 1 us ramp.
+   c. OTA tail from a 5.4/2 um copy of bias_n instead of the resistor, so
+      the loop and its timer keep their speed at 70 C: 3.76 us, and
+      0.611 V at ff_hot on the 1 us ramp, but 0.637 V on its 3 us ramp,
+      and at ss_cold ref_settle at 4.54 us, VREF at release 0.564 V on the
+      3 us ramp and startup_current up to 8.6 uA. Its loop bench at ss_cold found no
+      unity-gain crossing, once in the boosted and once in the quiescent
+      state of the same deck, so its operating point there is not unique.
+      With half the tail from the copy the release came at 4.14 us.
+
+   A faster timer needs a hand-over at the working current first, which
+   is the open fault of 3.18. Not fixed.
+
 6 Model and logic
 =================
 

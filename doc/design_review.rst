@@ -476,6 +476,13 @@ CI run.
        the core left at 13% after a dip to 0.3 V (design failure 3.33); the
        half-on core after a dip to 0.7 V is not turned off.
      - dip_releases, dip_vref_at_release (pending)
+   * - Z1
+     - With slow transistors at 70 C the timer runs 30% slower, and the
+       reset releases at 4.37 us.
+     - major
+     - Not fixed. A faster timer breaks ramp_vref_at_release at ff_hot
+       (design failure 5.8).
+     - startup at ss_hot, make crossings (pending)
 
 The fix of R3 held the reset's comparator at 450 nA until release for a delay
 of at most 50 ns on a 0.6 V/us ramp. With the boost removed (X5) it runs at

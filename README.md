@@ -169,7 +169,7 @@ The other targets are listed below.
 | `make signoff_multiplier` | DRC, LVS, extraction and efficiency of the drawn core alone |
 | `make match` | L-match fit on the extracted core at tt (model/match.py) |
 | `make gmid` | gm/ID tables in build/gmid/ |
-| `make crossings` | each block's shortest bench at the crossing corners, outside CI, recorded in doc/crossings.rst |
+| `make crossings` | each block's shortest bench at the crossing corners, and the whole-circuit start-up at the crossings of process and temperature, outside CI, about 45 minutes on four cores, recorded in doc/crossings.rst |
 | `make readme RUN="..."` | the results table above, from build/signoff/nerith of the named run |
 | `make datasheet RUN="..."` | the datasheet's characteristics table, start-up plot and VREF plot, from build/signoff/nerith of the named run |
 | `make curves` | efficiency against available power (extracted multiplier) and limiter current against VDD (schematic) at the three corners, outside CI, about an hour on three cores, recorded in doc/curves.rst with doc/efficiency.png and doc/limiter_current.png |
