@@ -375,7 +375,8 @@ release and at the end of the 12 us run.
      - 8
 
 VDD settles at 1.578, 1.553 and 1.711 V. At ss_hot VREF is within 5% for
-good from 2.70 us, earlier than at ss_cold, but READY rises only at 4.36 us,
+good from 2.70 us, earlier than at ss_cold (2.90 us in the clean-clone CI
+run of commit 8d76842), but READY rises only at 4.36 us,
 so release_time is missed there by 0.37 us. The timer that READY waits for
 copies the OTA's current, and with slow transistors its node charges about
 30% more slowly at 70 C than at 0 C (decks of the bandgap and reset on a

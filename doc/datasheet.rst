@@ -85,7 +85,7 @@ The figures of section 4 hold under the conditions below.
 
 .. characteristics begin: written by model/datasheet.py
 
-The table below was written by model/datasheet.py from the CI run (.ci/run) on a clean clone of commit 13300be on 2026-12-24, 03:03 to 03:42 UTC, whose verdict was SIGNOFF OPEN. Each row is judged at tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors) unless it shows one corner. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given, and a dash means no value. The source column says whether a figure comes from the model, the schematic, the extracted layout, the RTL or the routed layout. A pending row is not met yet and is listed in section 7.
+The table below was written by model/datasheet.py from the CI run (.ci/run) on a clean clone of commit 8d76842 on 2026-12-24, 14:50 to 15:32 UTC, whose verdict was SIGNOFF OPEN. Each row is judged at tt (1.5 V, 27 C), ss_cold (ss, 1.2 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.8 V, 70 C, low resistors and capacitors) unless it shows one corner. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given, and a dash means no value. The source column says whether a figure comes from the model, the schematic, the extracted layout, the RTL or the routed layout. A pending row is not met yet and is listed in section 7.
 
 .. list-table::
    :header-rows: 1

@@ -692,8 +692,9 @@ says they are from the extracted core.
    sign-off corners do not hold, the reset releases once at 4.37 us with
    VDD at 1.55 V and VREF at 0.596 V, against the 4 us of release_time
    (make crossings). VDD rises as fast as at ss_cold, and VREF is within
-   5% for good at 2.70 us, earlier than in the ss_cold start-up (2.90 us),
-   but READY comes 2.0 us after the kick's end, against 1.4 us at ss_cold.
+   5% for good at 2.70 us, earlier than at ss_cold (2.90 us, CI run of
+   commit 8d76842), but READY comes 2.0 us after the kick's end on a 1 us
+   supply ramp, against 1.4 us at ss_cold.
    The timer copies the OTA's load current, and the OTA's resistor tail
    carries the difference of two falling voltages, VBE and the pair's VGS,
    so its node sits at 0.06 V at ss and 70 C against 0.12 V at ss_cold

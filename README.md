@@ -29,7 +29,7 @@ synchroniser, a kit clock gate and 32 kit inverters clocked at 1 MHz.
 
 <!-- results begin: written by model/results_table.py -->
 
-The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit 13300be on 2026-12-24, 03:03 to 03:42 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
+The table below was written by model/results_table.py from the CI run (.ci/run) on a clean clone of commit 8d76842 on 2026-12-24, 14:50 to 15:32 UTC, whose verdict was SIGNOFF OPEN. Where a row has several runs at a corner (ramps, supplies, mismatch samples) the range is given. A dash means no value at that corner, because the row is judged at tt alone or because its run gave none. The source is the extracted layout where every block of the bench is drawn (the multiplier alone), and the schematic otherwise, with the multiplier extracted wherever it takes part.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source | State |
 |---|---|---|---|---|---|---|---|
@@ -83,20 +83,20 @@ Each bench's longest single run in that sign-off run, at one ngspice thread, is 
 
 | Bench | Longest run |
 |---|---|
-| clamp | 4.7 min |
-| flow | 1.1 min |
-| harvest | 1.9 min |
-| iq | 47 s |
-| limiter_loop | 3 s |
-| logic | 1 s |
+| clamp | 5.6 min |
+| flow | 60 s |
+| harvest | 2.6 min |
+| iq | 42 s |
+| limiter_loop | 5 s |
+| logic | 2 s |
 | loop | 3 s |
 | model | 1.1 min |
-| por | 28 s |
-| ref_startup | 1.0 min |
+| por | 27 s |
+| ref_startup | 59 s |
 | reference | 1 s |
-| startup | 35.2 min |
-| supply_dip | 23 s |
-| vref | 34 s |
+| startup | 39.5 min |
+| supply_dip | 17 s |
+| vref | 31 s |
 
 <!-- results end -->
 
