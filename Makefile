@@ -14,7 +14,7 @@ STARTUP    = build/signoff/nerith.sim.startup/spec/startup/$(CORNER)
 
 export PDK_ROOT
 
-.PHONY: all startup netlist logic flow layout layout_png match gmid test signoff signoff_multiplier readme datasheet crossings curves clean
+.PHONY: all startup netlist logic flow layout layout_png match gmid test signoff signoff_multiplier readme datasheet crossings mismatch curves clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole-circuit start-up at typical
@@ -149,6 +149,32 @@ crossing-%:
 	    build/signoff/crossings.sim.$*/spec/$*/ build/crossings/$*.$$corner/ \
 	    || echo "$* $$corner left no run log" >> build/crossings/$*.status; \
 	done
+
+# ----------------------------------------------------------------------------
+# VREF mismatch with 300 samples, outside CI
+# ----------------------------------------------------------------------------
+
+# The sign-off rows vref_high and vref_low take the first 30 fixed seeds. This
+# run takes the first 300 at each sign-off corner and supply, and judges the
+# same rows at mean plus and less 3 sigma. Its 1800 runs of the vref bench
+# take about 14 core-hours.
+MISMATCH_RUN   = build/mismatch
+MISMATCH_CORES ?= 8
+MISMATCH_SIM   = signoff sim signoff/nerith.toml vref --corner tt,ss_cold,ff_hot --at vdd=1.2,1.8 --samples 300 -j $(MISMATCH_CORES) --out $(MISMATCH_RUN)
+
+# signoff empties its output folder first, so run.txt is written after it.
+mismatch:
+	@mkdir -p build; \
+	start=$$(date +%s); begun=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	commit=$$(git describe --always --dirty --abbrev=7); \
+	$(MISMATCH_SIM) 2>&1 | tee build/mismatch.log; \
+	status=$${PIPESTATUS[0]}; \
+	{ echo "command: $(MISMATCH_SIM)"; echo "commit: $$commit"; echo "start: $$begun"; \
+	  echo "end: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "minutes: $$(( ($$(date +%s) - start + 30) / 60 ))"; echo "status: exit $$status"; \
+	} > $(MISMATCH_RUN)/run.txt; \
+	cat $(MISMATCH_RUN)/spec/values.csv; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Datasheet curves, outside CI
