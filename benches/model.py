@@ -253,10 +253,6 @@ rsupply supply vdd 10
 {BANDGAP_LOADED}
 {probes}
 {hints(supply)}
-* The OTA loads' degeneration nodes, in this deck alone. Without them the
-* operating point at ss_cold met a singular matrix before gmin stepping; in
-* the temperature sweep's deck they sent the reset divider to a false point.
-.nodeset v(xbandgap.degen_mirror)={supply - 0.13:.4g} v(xbandgap.degen_out)={supply - 0.13:.4g}
 .control
 op
 let supply_ua = -1e6 * i(vsupply)

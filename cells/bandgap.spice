@@ -87,20 +87,11 @@ xboost_switch tail   boost_on boost vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 a
 xpair_b mirror  branch_b tail vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xpair_a ota_out branch_a tail vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* mirror load, 12/4 um
-* The loads' threshold mismatch was the largest part of the OTA's offset, 1.1
-* of 1.4 mV at one sigma at ss and 70 C (the pair 0.7, the degeneration 0.4),
-* and four times the area halves it. Their larger gates alone lowered the
-* mirror pole, took 8 degrees of phase margin at ss_cold and held ref_settle
-* past 4 us. Each degeneration is bypassed to VDD by about 2 pF, a corner near
-* 100 kHz, so above it the loads work undegenerated and the mirror pole is
-* higher than before, while the DC mismatch keeps its degeneration.
-xdegen_mirror  vdd     degen_mirror vdd          sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
-xdegen_out     vdd     degen_out    vdd          sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
-xbypass_mirror vdd     degen_mirror sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xbypass_out    vdd     degen_out    sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xload_mirror   mirror  mirror       degen_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xload_out      ota_out mirror       degen_out    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* mirror load
+xdegen_mirror vdd     degen_mirror vdd          sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
+xdegen_out    vdd     degen_out    vdd          sky130_fd_pr__res_xhigh_po w=0.69 l=263.11
+xload_mirror  mirror  mirror       degen_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xload_out     ota_out mirror       degen_out    vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * output to the gate once the kick has ended
 xout_n  gate    kick_b  ota_out  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -258,14 +249,9 @@ xsettle_hold vdd       settle_b  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * It is held at zero while the kick is high or the supply check is low, so
 * every rise of READY follows a kick or a recovered supply by a delay that
 * scales with the OTA current over gate capacitance, as the loop's settling
-* does. The source is a quarter of a load, at the loads' length. Its
-* degeneration's bypass, 0.25 pF, gives half the loads' time constant: with
-* the same one READY rose early enough to release the reset at 0.641 V of
-* VREF on the 1 us ramp at ff_hot, and with none it rose 0.55 us later than
-* the former timer's at ss_cold.
+* does.
 xdegen_timer  vdd        degen_timer vdd         sky130_fd_pr__res_xhigh_po w=0.69 l=1052.44
-xbypass_timer vdd        degen_timer sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xtimer_source timer      mirror      degen_timer vdd sky130_fd_pr__pfet_01v8_lvt w=3    l=4   ad=0.87  as=0.87  pd=6.58 ps=6.58
+xtimer_source timer      mirror      degen_timer vdd sky130_fd_pr__pfet_01v8_lvt w=1.5  l=2   ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtimer_reset  timer      kick        vss         vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtimer_clear  timer      supply_low  vss         vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtimer_cap    vss        timer       vss         vss sky130_fd_pr__nfet_01v8     w=3.5  l=4   ad=1.015 as=1.015 pd=7.58 ps=7.58

@@ -614,6 +614,15 @@ less 3 sigma is 573.3 to 575.2 mV and the mean plus 3 sigma 623.0 to
 OTA's input offset is the largest term, and R2, narrowed to 0.35 um for the
 start-up, raises the resistor ratio term above its allowance.
 
+Thirty samples give each sigma to about 13%, and the rows pass by their draw.
+Over the first 300 fixed seeds (``make mismatch``, the same bench and rows)
+the sigma is 10.1 mV and vref_low's mean less 3 sigma is 567.1 mV at ss_cold
+and 1.2 V (schematic, commit 1285c4f), so the specified accuracy is missed on
+its low side. Three attempts at a smaller OTA offset broke the loop's phase
+margin, ref_settle or release_time (section 7 and the nerith design failures,
+3.35); the one ``make mismatch`` run of the third, at commit 53d496f, gave no
+judged figure.
+
 VREF noise from 10 Hz to 10 MHz is 690.0 uV rms at tt (reference bench, and
 ``.noise`` of the model bench, schematic, run named in section 4). It is an
 estimate from ``.noise``. The OTA input pair (444.2 uV) and the pnps
@@ -640,6 +649,8 @@ figures are in the table of section 4.
      - Bandgap and reset draw 3.8 to 5.6 uA averaged over 0.2 us on the 10 and 30 us ramps, against 2 uA, while the kick holds the gate with its 0.8 uA hold, the hold's reference, the precharge and the slope pull's floor.
    * - dip_vref_at_release
      - After a dip to 0.7 V the core is left half on and the reset releases once, but with VREF at 0.674 V (tt) and 0.656 V (ff_hot), and at 0.631 V after a dip to 0.95 V at tt.
+   * - vref_low over 300 mismatch samples
+     - Over 300 fixed seeds the mean less 3 sigma of the lowest VREF is 567.1 mV at ss_cold and 1.2 V, against 570 mV (section 6), so the row is missed there; the 30 seeds of the sign-off rows pass.
    * - release_time with slow transistors at 70 C
      - At ss, 70 C and high resistors and capacitors, a crossing of the specified ranges that the three corners above do not hold, the reset releases once at 4.37 us from zero at -10 dBm, against 4 us, so the row is missed there. READY's timer runs slower at 70 C while the reference does not (crossing corners document, nerith design failures 5.8).
    * - shunt_high, psrr_1mhz and the limiter loop at the crossing corners

@@ -562,6 +562,31 @@ says they are from the extracted core.
    run. Fixed: the node is grounded between kicks, as the precharge node is.
    All 180 runs of the vref bench then gave a value.
 
+3.35 VREF leaves 570 mV at mean less 3 sigma with 300 samples (vref, every corner at 70 C)
+   The 30 fixed seeds of the sign-off rows gave 7.5 to 8.1 mV at one sigma,
+   but 300 seeds gave 10.1 mV and a mean less 3 sigma of 567.1 mV at ss_cold
+   and 1.2 V (commit 1285c4f). At 70 C the OTA's input offset, 1.4 mV at one
+   sigma at ss, held 78% of the VREF variance over 200 seeds; a deck of 200
+   OTAs split it into the loads' threshold (1.1 mV), the pair (0.7 mV) and
+   the loads' degeneration (0.4 mV). Not fixed, after three attempts:
+
+   a. Loads of 12/4 um and a pair of 20/4 um: 6.6 mV at one sigma over 200
+      seeds at 70 C, but 29.8 degrees of phase margin at ss_cold, the pair's
+      gates on the branch nodes costing most of it.
+   b. Loads of 9/3 to 12/4 um alone: 46 to 51 degrees, and ref_settle of 4.35
+      to 4.77 us, the undershoot after the start-up's overshoot leaving the
+      6 mV band late. Halving the tail boost as well mended ss_cold and left
+      VREF at 0.637 V at the release at tt.
+   c. Loads of 12/4 um with their degeneration bypassed to VDD by 2 pF, and
+      the timer's copy bypassed by 0.25 pF (commit 53d496f): 58.3 to 66.7
+      degrees, ref_settle 3.15 to 3.62 us, 7.0 to 7.4 mV at one sigma over the
+      30 seeds, but READY later, so the reset released at 4.12 us from zero at
+      -10 dBm at ss_cold against the 4 us of release_time (startup, one run).
+      Its ``make mismatch`` run gave no judged figure: at ff_hot, 1.2 V, seed
+      41, the transients at 15 and 20 C ended at a false point with 5.48 mA
+      flowing back into the supply and VDD at 1.255 V, and the bench refused
+      the run. The OTA loads stayed 6/2 um.
+
 4 Power-on reset
 ================
 

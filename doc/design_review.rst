@@ -483,6 +483,13 @@ CI run.
      - Not fixed. A faster timer breaks ramp_vref_at_release at ff_hot
        (design failure 5.8).
      - startup at ss_hot, make crossings (pending)
+   * - Z2
+     - The 30 seeds of vref_low pass by their draw: 300 seeds give 567.1 mV
+       at ss_cold, the OTA loads' threshold mismatch leading.
+     - minor
+     - Not fixed. Larger OTA devices broke phase margin, ref_settle or
+       release_time (design failure 3.35).
+     - make mismatch (pending)
 
 The fix of R3 held the reset's comparator at 450 nA until release for a delay
 of at most 50 ns on a 0.6 V/us ramp. With the boost removed (X5) it runs at

@@ -60,7 +60,7 @@ SOURCE_REF   = Mos("sky130_fd_pr__pfet_01v8_lvt", w=28, l=8, nf=2)
 SOURCE_DEGEN = Resistor(w=1.41, l=561.88)
 PAIR         = Mos("sky130_fd_pr__nfet_01v8", w=10, l=4)
 TAIL         = Resistor(w=0.69, l=117.2)
-LOAD         = Mos("sky130_fd_pr__pfet_01v8_lvt", w=12, l=4)
+LOAD         = Mos("sky130_fd_pr__pfet_01v8_lvt", w=6, l=2)
 LOAD_DEGEN   = Resistor(w=0.69, l=263.11)
 RESET_INPUT  = Mos("sky130_fd_pr__nfet_01v8_lvt", w=4, l=2)    # xpair_ref of cells/por.spice
 CLAMP_P      = Mos("sky130_fd_pr__pfet_01v8_lvt", w=0.42, l=2)

@@ -170,6 +170,7 @@ The other targets are listed below.
 | `make match` | L-match fit on the extracted core at tt (model/match.py) |
 | `make gmid` | gm/ID tables in build/gmid/ |
 | `make crossings` | each block's shortest bench at the crossing corners, and the whole-circuit start-up at the crossings of process and temperature, outside CI, about 45 minutes on four cores, recorded in doc/crossings.rst |
+| `make mismatch` | the vref bench with 300 fixed mismatch seeds at each sign-off corner and supply, rows vref_high and vref_low at mean plus and less 3 sigma, outside CI, about 14 core-hours, recorded in section 6 of the datasheet |
 | `make readme RUN="..."` | the results table above, from build/signoff/nerith of the named run |
 | `make datasheet RUN="..."` | the datasheet's characteristics table, start-up plot and VREF plot, from build/signoff/nerith of the named run |
 | `make curves` | efficiency against available power (extracted multiplier) and limiter current against VDD (schematic) at the three corners, outside CI, about an hour on three cores, recorded in doc/curves.rst with doc/efficiency.png and doc/limiter_current.png |
