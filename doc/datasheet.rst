@@ -615,10 +615,12 @@ OTA's input offset is the largest term, and R2, narrowed to 0.35 um for the
 start-up, raises the resistor ratio term above its allowance.
 
 Thirty samples give each sigma to about 13%, and the rows pass by their draw.
-Over the first 300 fixed seeds (``make mismatch``, the same bench and rows)
-the sigma is 10.1 mV and vref_low's mean less 3 sigma is 567.1 mV at ss_cold
-and 1.2 V (schematic, commit 1285c4f), so the specified accuracy is missed on
-its low side. Three attempts at a smaller OTA offset broke the loop's phase
+Over the first 300 fixed seeds (the same bench and rows, run with
+``signoff sim --samples 300`` at ss_cold and 1.2 V alone, schematic, commit
+1285c4f) the sigma is 10.1 mV and vref_low's mean less 3 sigma is 567.1 mV,
+so the specified accuracy is missed on its low side. ``make mismatch`` runs
+all six corners and supplies at 300 seeds; it has not yet been run on this
+circuit. Three attempts at a smaller OTA offset broke the loop's phase
 margin, ref_settle or release_time (section 7 and the nerith design failures,
 3.35); the one ``make mismatch`` run of the third, at commit 53d496f, gave no
 judged figure.
