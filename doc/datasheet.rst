@@ -51,11 +51,14 @@ The top level, ``cells/nerith.spice``, has the pins below.
      - ground
      - substrate and return
 
-IBIAS and READY run between the bandgap and the reset inside the IP. READY is
-low at every supply below the reference's floor and rises once the start-up
-has let go, a timer that tracks the loop has run out and VDD has the reset's
-headroom. It falls, with its timer cleared, when that headroom is lost in a
-supply dip. POR_N stays low while READY is low.
+IBIAS and READY run between the bandgap and the reset inside the IP. READY
+rises once the start-up has let go, a timer that tracks the loop has run out
+and VDD has the reset's headroom, and at fast corners it can already be high
+with VDD below the reference's floor. It falls, with its timer cleared, when
+that headroom is lost in a supply dip. POR_N stays low while READY is low.
+After a supply held below the reference's floor and then raised within
+microseconds, the reset can release before VREF is within 0.57 to 0.63 V, and
+at ff_hot it has been seen to release with VREF above 0.63 V.
 
 3 Operating conditions
 ======================
@@ -451,7 +454,7 @@ The table below was written by model/datasheet.py from the CI run (.ci/run) on a
      - schematic
      - pass
    * - ramp_vref_at_release
-     - VREF at reset release on supply ramps
+     - VREF at reset release on monotonic supply ramps from zero, 1 to 100 us
      - 0.57 to 0.63
      - V
      - 0.6027 to 0.6125

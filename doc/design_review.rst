@@ -490,6 +490,13 @@ CI run.
      - Not fixed. Larger OTA devices broke phase margin, ref_settle or
        release_time (design failure 3.35).
      - make mismatch (pending)
+   * - Z3
+     - At fast corners READY is high below the reference's floor (T3); a
+       supply stalled there, then raised fast, can release the reset before
+       VREF is within 5%.
+     - minor
+     - Not fixed; the datasheet now claims less.
+     - No bench stalls the supply.
 
 The fix of R3 held the reset's comparator at 450 nA until release for a delay
 of at most 50 ns on a 0.6 V/us ramp. With the boost removed (X5) it runs at
